@@ -1,0 +1,52 @@
+SIRTEN pattern bench, checkerboard and its inverse on the far row and column
+* ----------------------------------------------------------------------------
+* pattern.sp    pattern bench, whole macro
+* ----------------------------------------------------------------------------
+* Pins, initial cell states and read measures come from benches/sequence.py
+* (make stim). The read check runs as this bench's post script.
+
+.param vdd=0.55
+.include ../cells/sirten.spice
+.include ../build/stim/pattern.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+Vdd      vdd      0 {vdd}
+Vss      vss      0 0
+Vssa     vssa     0 0
+Vload    vload    0 {vdd}
+Vref     src_vref 0 {vdd-0.05}
+Rref     src_vref vref 2k
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+Xdut clk rst_n a0 a1 a2 a3 ws0 ws1 d0 d1 d2 d3 we re vref
++ q0 q1 q2 q3 cal_done vdd vss vssa sirten
+
+* ----------------------------------------------------------------------------
+* Output loads, 20 fF and an inverter
+* ----------------------------------------------------------------------------
+Cq0   q0       0 20f
+Cq1   q1       0 20f
+Cq2   q2       0 20f
+Cq3   q3       0 20f
+Cdone cal_done 0 20f
+Xlq0  lq0 q0       vload 0 sg13g2_inv_1
+Xlq1  lq1 q1       vload 0 sg13g2_inv_1
+Xlq2  lq2 q2       vload 0 sg13g2_inv_1
+Xlq3  lq3 q3       vload 0 sg13g2_inv_1
+Xldn  ldn cal_done vload 0 sg13g2_inv_1
+
+.tran 1n {sequence_end} 0 2n
+
+.control
+set num_threads=1
+run
+rusage traniter
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(q0) v(q1) v(q2) v(q3) v(cal_done) v(clk) v(rst_n)
+.endc
+.end

@@ -1,0 +1,142 @@
+* ----------------------------------------------------------------------------
+* sirten_ctrl.spice    input latches, clock phases and self-timed SAE
+* ----------------------------------------------------------------------------
+* Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
+
+* ----------------------------------------------------------------------------
+* Transparent latch, open while G is high
+* ----------------------------------------------------------------------------
+.subckt sirten_ctrl_latch D G GB Q QB VDD VSS
+* input clocked inverter
+XP1  p1   D    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ 2:1 over the nmos at 0.55 V
+XP2  QB   GB   p1   VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN2  QB   G    n1   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN1  n1   D    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* output inverter
+XP3  Q    QB   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN3  Q    QB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* keeper, weak so the input stage wins while open
+XP4  p4   Q    VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
+XP5  QB   G    p4   VDD  sg13_lv_pmos w=0.15u l=0.13u
+XN5  QB   GB   n5   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XN4  n5   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+.ends
+
+.subckt sirten_ctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
++ AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE CLKB WEN SAE
++ VDD VSS
+
+* ----------------------------------------------------------------------------
+* Clock
+* ----------------------------------------------------------------------------
+* CLKB fans out to every word enable, WEN, the read mux sampling and SENSE
+XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ fanout of about 16 gate inputs
+XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+
+* Delayed clock for the latch reopen. The long channel keeps the latches shut
+* until WCOL, WEN and the word enables have returned after the falling edge.
+XPCD CLKD CLKB VDD  VDD  sg13_lv_pmos w=0.3u  l=1.5u    $ slow on purpose, about 4 gate delays
+XNCD CLKD CLKB VSS  VSS  sg13_lv_nmos w=0.15u l=1.5u
+
+* latch enable G = NOR(CLK, CLKD): closes one gate after the rising edge
+XPG1 pg   CLK  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ two-high stack
+XPG2 G    CLKD pg   VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNG1 G    CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNG2 G    CLKD VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPGB GB   G    VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives 14 latches
+XNGB GB   G    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Input latches
+* ----------------------------------------------------------------------------
+XLA0 A0    G GB AL0  AL0B  VDD VSS sirten_ctrl_latch
+XLA1 A1    G GB AL1  AL1B  VDD VSS sirten_ctrl_latch
+XLA2 A2    G GB AL2  AL2B  VDD VSS sirten_ctrl_latch
+XLA3 A3    G GB AL3  AL3B  VDD VSS sirten_ctrl_latch
+XLW0 WS0   G GB WSL0 WSL0B VDD VSS sirten_ctrl_latch
+XLW1 WS1   G GB WSL1 WSL1B VDD VSS sirten_ctrl_latch
+XLD0 D0    G GB DL0  DL0B  VDD VSS sirten_ctrl_latch
+XLD1 D1    G GB DL1  DL1B  VDD VSS sirten_ctrl_latch
+XLD2 D2    G GB DL2  DL2B  VDD VSS sirten_ctrl_latch
+XLD3 D3    G GB DL3  DL3B  VDD VSS sirten_ctrl_latch
+XLWE WE    G GB WEQ  WEQB  VDD VSS sirten_ctrl_latch
+XLRE RE    G GB REQ  REQB  VDD VSS sirten_ctrl_latch
+
+* Mode latches, so a change of CAL or CAL_DONE lands only during precharge
+XLCA CALI  G GB CAL  CALB  VDD VSS sirten_ctrl_latch
+XLDN DONEI G GB DONE DONEB VDD VSS sirten_ctrl_latch
+
+* ----------------------------------------------------------------------------
+* Strobe qualification
+* ----------------------------------------------------------------------------
+* WELB = NAND(WE, not RE, DONE): a cycle with both strobes is ignored
+XPW1 WELB WEQ  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPW2 WELB REQB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPW3 WELB DONE VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNW1 WELB WEQ  nw1  VSS  sg13_lv_nmos w=0.6u  l=0.13u   $ three-high stack
+XNW2 nw1  REQB nw2  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XNW3 nw2  DONE VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPW4 WEL  WELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNW4 WEL  WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* RELB = NAND(RE, not WE, DONE)
+XPR1 RELB REQ  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPR2 RELB WEQB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPR3 RELB DONE VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNR1 RELB REQ  nr1  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XNR2 nr1  WEQB nr2  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPR4 REL  RELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNR4 REL  RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* write driver enable WEN = NOR(CLKB, WELB)
+XPE1 pe   CLKB VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ drives four write drivers
+XPE2 WEN  WELB pe   VDD  sg13_lv_pmos w=2u    l=0.13u
+XNE1 WEN  CLKB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNE2 WEN  WELB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+* output pin buffer
+XPDN CAL_DONE DONEB VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ 20 fF plus an inverter
+XNDN CAL_DONE DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Self-timed sense enable
+* ----------------------------------------------------------------------------
+* SENSEB = NOR(REL, CAL), SENSE = NOR(CLKB, SENSEB): fires on reads and on
+* every calibration cycle
+XPS1 ps1  REL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPS2 SENB CAL  ps1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNS1 SENB REL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XNS2 SENB CAL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPS3 ps3  CLKB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPS4 SENSE SENB ps3 VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNS3 SENSE CLKB VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XNS4 SENSE SENB VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* Replica word ground, falls one gate after SENSE like a real RWLM after its
+* word enable
+XPRM RRWLM SENSE VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XNRM RRWLM SENSE VSS VSS sg13_lv_nmos w=4u    l=0.13u   $ sinks four replica stacks
+
+* Replica bitline: four cell read stacks discharge four times an RBL's
+* capacitance, so its swing tracks one cell on one RBL over process and
+* temperature, and averages the stacks' mismatch
+XPRP RRBL SENSE VDD  VDD  sg13_lv_pmos w=1u    l=0.13u  $ restores in under 20 ns at ss
+XNR01 RRBL VDD  rr0  VSS  sg13_lv_nmos w=1u    l=0.13u  $ same as the cell's data-gated device
+XNR02 rr0  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u  $ same as the cell's RWL device
+XNR11 RRBL VDD  rr1  VSS  sg13_lv_nmos w=1u    l=0.13u
+XNR12 rr1  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u
+XNR21 RRBL VDD  rr2  VSS  sg13_lv_nmos w=1u    l=0.13u
+XNR22 rr2  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u
+XNR31 RRBL VDD  rr3  VSS  sg13_lv_nmos w=1u    l=0.13u
+XNR32 rr3  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u
+XCRR  RRBL VSS  cap_cmim w=7.5u l=7.5u                   $ about 4 x 25 fF, less the devices
+
+* SAE buffer; the first stage's trip point sets the replica swing
+XPA1 sa1  RRBL VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNA1 sa1  RRBL VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPA2 sa2  sa1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNA2 sa2  sa1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPA3 SAE  sa2  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four latches' clock inputs
+XNA3 SAE  sa2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+.ends

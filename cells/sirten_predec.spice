@@ -1,0 +1,278 @@
+* ----------------------------------------------------------------------------
+* sirten_predec.spice    address predecode and word enables
+* ----------------------------------------------------------------------------
+* Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
+* Row lines are static (latched address and strobe); only WCOL and the read
+* word enables WSE carry the clock, so RWLM falls two gates after CLKB.
+
+.subckt sirten_predec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLKB
++ P0W0 P0W1 P0W2 P0W3 P0R0 P0R1 P0R2 P0R3 P1S0 P1S1 P1S2 P1S3
++ WCOL0 WCOL1 WCOL2 WCOL3 WSE0 WSE1 WSE2 WSE3 RSEL0 RSEL1 RSEL2 RSEL3
++ VDD VSS
+
+* ----------------------------------------------------------------------------
+* Complements
+* ----------------------------------------------------------------------------
+XPI0 A0B  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI0 A0B  AL0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI1 A1B  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI1 A1B  AL1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI2 A2B  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI2 A2B  AL2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI3 A3B  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI3 A3B  AL3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI4 S0B  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI4 S0B  WSL0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI5 S1B  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNI5 S1B  WSL1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* A1:A0 with the write strobe, P0W = AND3(a1, a0, WEL)
+* ----------------------------------------------------------------------------
+XP1W0 xw0  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2W0 xw0  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3W0 xw0  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1W0 xw0  A1B  yw0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
+XN2W0 yw0a A0B  yw0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3W0 yw0b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4W0 P0W0 xw0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u  $ four row drivers
+XN4W0 P0W0 xw0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1W1 xw1  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2W1 xw1  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3W1 xw1  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1W1 xw1  A1B  yw1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2W1 yw1a AL0  yw1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3W1 yw1b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4W1 P0W1 xw1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4W1 P0W1 xw1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1W2 xw2  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2W2 xw2  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3W2 xw2  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1W2 xw2  AL1  yw2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2W2 yw2a A0B  yw2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3W2 yw2b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4W2 P0W2 xw2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4W2 P0W2 xw2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1W3 xw3  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2W3 xw3  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3W3 xw3  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1W3 xw3  AL1  yw3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2W3 yw3a AL0  yw3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3W3 yw3b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4W3 P0W3 xw3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4W3 P0W3 xw3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* A1:A0 with the read strobe, P0R = AND3(a1, a0, REL)
+* ----------------------------------------------------------------------------
+XP1R0 xr0  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2R0 xr0  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3R0 xr0  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1R0 xr0  A1B  yr0a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2R0 yr0a A0B  yr0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3R0 yr0b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4R0 P0R0 xr0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4R0 P0R0 xr0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1R1 xr1  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2R1 xr1  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3R1 xr1  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1R1 xr1  A1B  yr1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2R1 yr1a AL0  yr1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3R1 yr1b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4R1 P0R1 xr1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4R1 P0R1 xr1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1R2 xr2  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2R2 xr2  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3R2 xr2  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1R2 xr2  AL1  yr2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2R2 yr2a A0B  yr2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3R2 yr2b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4R2 P0R2 xr2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4R2 P0R2 xr2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1R3 xr3  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2R3 xr3  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3R3 xr3  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1R3 xr3  AL1  yr3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2R3 yr3a AL0  yr3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3R3 yr3b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4R3 P0R3 xr3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN4R3 P0R3 xr3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* A3:A2, P1S = AND2(a3, a2)
+* ----------------------------------------------------------------------------
+XP1S0 xs0  A3B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2S0 xs0  A2B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1S0 xs0  A3B  ys0  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2S0 ys0  A2B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP3S0 P1S0 xs0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u  $ eight row gates
+XN3S0 P1S0 xs0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1S1 xs1  A3B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2S1 xs1  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1S1 xs1  A3B  ys1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2S1 ys1  AL2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP3S1 P1S1 xs1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN3S1 P1S1 xs1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1S2 xs2  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2S2 xs2  A2B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1S2 xs2  AL3  ys2  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2S2 ys2  A2B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP3S2 P1S2 xs2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN3S2 P1S2 xs2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+XP1S3 xs3  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2S3 xs3  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1S3 xs3  AL3  ys3  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP3S3 P1S3 xs3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN3S3 P1S3 xs3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Word decode, WDB = NAND2(s1, s0)
+* ----------------------------------------------------------------------------
+XP1D0 WDB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2D0 WDB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1D0 WDB0 S1B  yd0  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2D0 yd0  S0B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+XP1D1 WDB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2D1 WDB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1D1 WDB1 S1B  yd1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2D1 yd1  WSL0 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+XP1D2 WDB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2D2 WDB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1D2 WDB2 WSL1 yd2  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2D2 yd2  S0B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+XP1D3 WDB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2D3 WDB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1D3 WDB3 WSL1 yd3  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XN2D3 yd3  WSL0 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Read mux select, RSEL = NOR(WDB, CAL)
+* ----------------------------------------------------------------------------
+* Not clocked, so the selected path stays on through precharge
+XP1M0 pm0   WDB0 VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XP2M0 RSEL0 CAL  pm0  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XN1M0 RSEL0 WDB0 VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+XN2M0 RSEL0 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+
+XP1M1 pm1   WDB1 VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XP2M1 RSEL1 CAL  pm1  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XN1M1 RSEL1 WDB1 VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+XN2M1 RSEL1 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+
+XP1M2 pm2   WDB2 VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XP2M2 RSEL2 CAL  pm2  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XN1M2 RSEL2 WDB2 VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+XN2M2 RSEL2 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+
+XP1M3 pm3   WDB3 VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XP2M3 RSEL3 CAL  pm3  VDD sg13_lv_pmos w=1.2u  l=0.13u
+XN1M3 RSEL3 WDB3 VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+XN2M3 RSEL3 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Strobed word selects
+* ----------------------------------------------------------------------------
+* WCB = NAND3(s1, s0, WEL), then WCOL = NOR(CLKB, WCB): high phase of a write
+XP1C0 WCB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C0 WCB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C0 WCB0 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C0 WCB0 S1B  yc0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
+XN2C0 yc0a S0B  yc0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C0 yc0b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C0 pc0  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ sixteen write gates of a column pair
+XP5C0 WCOL0 WCB0 pc0  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4C0 WCOL0 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5C0 WCOL0 WCB0 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1C1 WCB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C1 WCB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C1 WCB1 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C1 WCB1 S1B  yc1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C1 yc1a WSL0 yc1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C1 yc1b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C1 pc1  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5C1 WCOL1 WCB1 pc1  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4C1 WCOL1 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5C1 WCOL1 WCB1 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1C2 WCB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C2 WCB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C2 WCB2 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C2 WCB2 WSL1 yc2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C2 yc2a S0B  yc2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C2 yc2b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C2 pc2  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5C2 WCOL2 WCB2 pc2  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4C2 WCOL2 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5C2 WCOL2 WCB2 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1C3 WCB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C3 WCB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C3 WCB3 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C3 WCB3 WSL1 yc3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C3 yc3a WSL0 yc3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C3 yc3b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C3 pc3  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5C3 WCOL3 WCB3 pc3  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4C3 WCOL3 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5C3 WCOL3 WCB3 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+* WRB = NAND3(s1, s0, REL), then WSE = NOR(CLKB, WRB): high phase of a read.
+* WSE is also the word's PCH_B, so only its four RBLs float.
+XP1E0 WRB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E0 WRB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E0 WRB0 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E0 WRB0 S1B  ye0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
+XN2E0 ye0a S0B  ye0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E0 ye0b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E0 pe0  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ sixteen RWLM gates and four precharge gates
+XP5E0 WSE0 WRB0 pe0  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4E0 WSE0 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5E0 WSE0 WRB0 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1E1 WRB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E1 WRB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E1 WRB1 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E1 WRB1 S1B  ye1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E1 ye1a WSL0 ye1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E1 ye1b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E1 pe1  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5E1 WSE1 WRB1 pe1  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4E1 WSE1 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5E1 WSE1 WRB1 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1E2 WRB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E2 WRB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E2 WRB2 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E2 WRB2 WSL1 ye2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E2 ye2a S0B  ye2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E2 ye2b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E2 pe2  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5E2 WSE2 WRB2 pe2  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4E2 WSE2 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5E2 WSE2 WRB2 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+XP1E3 WRB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E3 WRB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E3 WRB3 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E3 WRB3 WSL1 ye3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E3 ye3a WSL0 ye3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E3 ye3b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E3 pe3  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XP5E3 WSE3 WRB3 pe3  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN4E3 WSE3 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XN5E3 WSE3 WRB3 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+.ends

@@ -1,0 +1,54 @@
+* ----------------------------------------------------------------------------
+* sirten_rowdrv.spice    row slice: WWL, RWL and four RWLM drivers
+* ----------------------------------------------------------------------------
+* Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
+* WWL and RWL follow the latched address and strobe, not the clock. A write
+* needs WCOL too and a read needs its RWLM low, and both of those are clocked.
+
+.subckt sirten_rowdrv P0W P0R P1S WSE0 WSE1 WSE2 WSE3
++ WWL RWL RWLM0 RWLM1 RWLM2 RWLM3 VDD VSS
+
+* ----------------------------------------------------------------------------
+* Write word line
+* ----------------------------------------------------------------------------
+XPW1 wwlb P0W  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPW2 wwlb P1S  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNW1 wwlb P0W  nw   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNW2 nw   P1S  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPW3 WWL  wwlb VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u   $ 32 row pass gates and wire
+XNW3 WWL  wwlb VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Read word line
+* ----------------------------------------------------------------------------
+XPR1 rwlb P0R  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPR2 rwlb P1S  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNR1 rwlb P0R  nr   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNR2 nr   P1S  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPR3 RWL  rwlb VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u   $ 16 read gates, four RWLM gates, wire
+XNR3 RWL  rwlb VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* Word grounds, RWLM = NAND(RWL, WSE)
+* ----------------------------------------------------------------------------
+* The stack sinks four read currents, so it is wide to keep RWLM near 0 V
+XPM0 RWLM0 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPM1 RWLM0 WSE0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNM0 RWLM0 RWL  nm0  VSS  sg13_lv_nmos w=2u    l=0.13u  $ under 10 mV at four read currents
+XNM1 nm0   WSE0 VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XPM2 RWLM1 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPM3 RWLM1 WSE1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNM2 RWLM1 RWL  nm1  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM3 nm1   WSE1 VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XPM4 RWLM2 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPM5 RWLM2 WSE2 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNM4 RWLM2 RWL  nm2  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM5 nm2   WSE2 VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XPM6 RWLM3 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPM7 RWLM3 WSE3 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNM6 RWLM3 RWL  nm3  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM7 nm3   WSE3 VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+.ends

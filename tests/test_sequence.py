@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_sequence.py    pin sequences of the macro benches
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import sequence  # noqa: E402
+
+
+def test_function_reads_back_what_was_written():
+    reads = sequence.expected_reads("function")
+    written = {(item.row, item.word): item.data for item in sequence.function_accesses() if item.kind == "write"}
+    assert len(reads) == 8
+    assert all(read.expected == written[read.row, read.word] for read in reads)
+
+
+def test_function_reads_one_then_zero_on_every_bit():
+    words = [read.expected for read in sequence.expected_reads("function")]
+    assert any(first == 0b1111 and second == 0b0000 for first, second in zip(words, words[1:]))
+
+
+def test_function_changes_pins_late_between_opposite_writes():
+    accesses = sequence.function_accesses()
+    late = [(before, after) for before, after in zip(accesses, accesses[1:]) if after.late]
+    assert late and all(before.kind == after.kind == "write" and before.data ^ after.data == 0b1111 for before, after in late)
+    cycle = sequence.FIRST_ACCESS_CYCLE + accesses.index(late[0][1])
+    edge = sequence.rise_ns(cycle - 1) + sequence.LATE_CHANGE_NS
+    assert (edge, 1) in sequence.pin_levels("function")["WS0"]
+
+
+def test_pattern_covers_every_word_then_the_far_row_and_column():
+    reads = sequence.expected_reads("pattern")
+    assert len(reads) == 64 + 19
+    assert {(read.row, read.word) for read in reads[:64]} == {(row, word) for row in range(16) for word in range(4)}
+    for read in reads[:64]:
+        assert read.expected == sequence.checkerboard(read.row, read.word)
+    for read in reads[64:]:
+        assert read.row == 15 or read.word == 3
+        assert read.expected == 0b1111 ^ sequence.checkerboard(read.row, read.word)
+
+
+def test_cells_start_opposite_to_their_first_write():
+    state = sequence.initial_state("pattern")
+    for row in range(16):
+        for word in range(4):
+            bit = sequence.checkerboard(row, word) & 1
+            assert state[row, sequence.column(0, word)] == 1 - bit
+
+
+def test_pwl_times_increase():
+    for levels in sequence.pin_levels("pattern").values():
+        text = sequence.pwl(levels).split()
+        times = [float(word.rstrip("n")) for word in text[0::2]]
+        assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_stimulus_measures_the_rwlm_of_each_read():
+    text = sequence.stimulus("function")
+    first = sequence.expected_reads("function")[0]
+    assert f".meas tran rf0 when v(xdut.xcore.rwlm{first.rwlm})" in text
+    assert text.count(".ic ") == 256
