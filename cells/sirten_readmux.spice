@@ -1,0 +1,73 @@
+* ----------------------------------------------------------------------------
+* sirten_readmux.spice    4:1 bitline mux with VREF sampling
+* ----------------------------------------------------------------------------
+*
+* Junction areas are left to the kit's MOS subcircuit, which computes them
+* from w and ng.
+
+.subckt sirten_readmux RBL0 RBL1 RBL2 RBL3 RSEL0 RSEL1 RSEL2 RSEL3 PCH CAL VREF SAIN SREF VDD VSS
+
+* ----------------------------------------------------------------------------
+* Local gate inverters
+* ----------------------------------------------------------------------------
+
+XMS0N  rselb0 RSEL0 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS0P  rselb0 RSEL0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS1N  rselb1 RSEL1 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS1P  rselb1 RSEL1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS2N  rselb2 RSEL2 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS2P  rselb2 RSEL2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS3N  rselb3 RSEL3 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pass-gate PMOS
+XMS3P  rselb3 RSEL3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
+XMPHN  pchb   PCH   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one sampling switch
+XMPHP  pchb   PCH   VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one sampling switch
+XMCLN  calb   CAL   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ static in a read
+XMCLP  calb   CAL   VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ static in a read
+
+* CAL and PCH together
+XMNDN1 calpb  CAL   nda  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ two in series, twice the inverter width
+XMNDN2 nda    PCH   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ two in series, twice the inverter width
+XMNDP1 calpb  CAL   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ minimum size
+XMNDP2 calpb  PCH   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ minimum size
+XMANN  calp   calpb VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one switch
+XMANP  calp   calpb VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ drives one switch
+
+* ----------------------------------------------------------------------------
+* Bitline pass gates
+* ----------------------------------------------------------------------------
+
+* The PMOS carries the signal near VDD, the NMOS helps at the bottom of the
+* 300 mV read window.
+XMP0N  RBL0  RSEL0  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ settles SAIN on 25 fF well inside precharge
+XMP0P  RBL0  rselb0 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ settles SAIN on 25 fF well inside precharge
+XMP1N  RBL1  RSEL1  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
+XMP1P  RBL1  rselb1 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
+XMP2N  RBL2  RSEL2  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
+XMP2P  RBL2  rselb2 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
+XMP3N  RBL3  RSEL3  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
+XMP3P  RBL3  rselb3 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
+
+* ----------------------------------------------------------------------------
+* Reference sampling
+* ----------------------------------------------------------------------------
+
+* VREF onto SREF while PCH is high
+XMRFN  VREF  PCH    SREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
+XMRFP  VREF  pchb   SREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
+XCREF  SREF  VSS    cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
+
+* ----------------------------------------------------------------------------
+* Calibration path
+* ----------------------------------------------------------------------------
+
+* VREF onto SAIN while CAL and PCH are high. The switch copies the SREF switch,
+* so its charge injection at PCH fall is common mode.
+XMCAN  VREF  calp   SAIN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ copies XMRFN
+XMCAP  VREF  calpb  SAIN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ copies XMRFP
+
+* bitline stand-in, on SAIN only while CAL is high
+XMCCN  ccal  CAL    SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
+XMCCP  ccal  calb   SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
+XCCAL  ccal  VSS    cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
+
+.ends sirten_readmux
