@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/sirten.toml
 
-.PHONY: all stim test function signoff clean
+.PHONY: all stim logic test function signoff clean
 
 all: cosim stim
 
@@ -21,6 +21,18 @@ stim: $(STIM)
 build/stim/%.spice: benches/sequence.py
 	mkdir -p build/stim
 	$(PYTHON) benches/sequence.py $* $@
+
+# ----------------------------------------------------------------------------
+# Controller testbench in Icarus
+# ----------------------------------------------------------------------------
+LOGIC := build/logic/sirten_cal_tb.vvp
+
+$(LOGIC): tests/cases/sirten_cal_tb.sv rtl/sirten_cal.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+logic: $(LOGIC)
+	@vvp -n $(LOGIC)
 
 # ----------------------------------------------------------------------------
 # Checks

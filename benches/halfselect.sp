@@ -81,6 +81,7 @@ end
 
 let rbl_excursion_mv = 1e3*worst
 let selected_swing_mv = 1e3*swing
+rusage traniter tranpoints
 print rbl_excursion_mv selected_swing_mv
 .endc
 .end

@@ -19,7 +19,7 @@ Xctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
 + AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE CLKB WEN SAE
 + VDD VSS sirten_ctrl
 
-Xpredec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLKB
+Xpredec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLK
 + P0W0 P0W1 P0W2 P0W3 P0R0 P0R1 P0R2 P0R3 P1S0 P1S1 P1S2 P1S3
 + WCOL0 WCOL1 WCOL2 WCOL3 WSE0 WSE1 WSE2 WSE3 RSEL0 RSEL1 RSEL2 RSEL3
 + VDD VSS sirten_predec

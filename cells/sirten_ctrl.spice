@@ -29,9 +29,9 @@ XN4  n5   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------
-* CLKB fans out to every word enable, WEN, the read mux sampling and SENSE
-XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ fanout of about 16 gate inputs
-XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+* CLKB samples VREF in the read muxes and starts the latch reopen delay
+XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four mux switches and wire
+XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 * Delayed clock for the latch reopen. The long channel keeps the latches shut
 * until WCOL, WEN and the word enables have returned after the falling edge.
@@ -89,11 +89,13 @@ XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 XPR4 REL  RELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNR4 REL  RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
-* write driver enable WEN = NOR(CLKB, WELB)
-XPE1 pe   CLKB VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ drives four write drivers
-XPE2 WEN  WELB pe   VDD  sg13_lv_pmos w=2u    l=0.13u
-XNE1 WEN  CLKB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XNE2 WEN  WELB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+* write driver enable WEN = AND(CLK, WEL)
+XPE1 wenb CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPE2 wenb WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNE1 wenb CLK  ne   VSS  sg13_lv_nmos w=1u    l=0.13u
+XNE2 ne   WEL  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XPE3 WEN  wenb VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ four write drivers
+XNE3 WEN  wenb VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u
 
 * output pin buffer
 XPDN CAL_DONE DONEB VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ 20 fF plus an inverter
@@ -102,26 +104,28 @@ XNDN CAL_DONE DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * ----------------------------------------------------------------------------
 * Self-timed sense enable
 * ----------------------------------------------------------------------------
-* SENSEB = NOR(REL, CAL), SENSE = NOR(CLKB, SENSEB): fires on reads and on
-* every calibration cycle
-XPS1 ps1  REL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPS2 SENB CAL  ps1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNS1 SENB REL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XNS2 SENB CAL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPS3 ps3  CLKB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPS4 SENSE SENB ps3 VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNS3 SENSE CLKB VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XNS4 SENSE SENB VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* SEN = NAND(not REL, not CAL), SENSE = AND(CLK, SEN): fires on reads and on
+* every calibration cycle, three gates after CLK like a real RWLM
+XPS1 SEN  RELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPS2 SEN  CALB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNS1 SEN  RELB ns1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNS2 ns1  CALB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XPS3 senb CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPS4 senb SEN  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNS3 senb CLK  ns3  VSS  sg13_lv_nmos w=1u    l=0.13u
+XNS4 ns3  SEN  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XPS5 SENSE senb VDD VDD  sg13_lv_pmos w=3u    l=0.13u   $ replica ground and precharge gates
+XNS5 SENSE senb VSS VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * Replica word ground, falls one gate after SENSE like a real RWLM after its
 * word enable
-XPRM RRWLM SENSE VDD VDD sg13_lv_pmos w=0.6u  l=0.13u
+XPRM RRWLM SENSE VDD VDD sg13_lv_pmos w=2u    l=0.13u   $ quick release ends the discharge
 XNRM RRWLM SENSE VSS VSS sg13_lv_nmos w=4u    l=0.13u   $ sinks four replica stacks
 
 * Replica bitline: four cell read stacks discharge four times an RBL's
 * capacitance, so its swing tracks one cell on one RBL over process and
 * temperature, and averages the stacks' mismatch
-XPRP RRBL SENSE VDD  VDD  sg13_lv_pmos w=1u    l=0.13u  $ restores in under 20 ns at ss
+XPRP RRBL SENSE VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ restores in under 15 ns at ss
 XNR01 RRBL VDD  rr0  VSS  sg13_lv_nmos w=1u    l=0.13u  $ same as the cell's data-gated device
 XNR02 rr0  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u  $ same as the cell's RWL device
 XNR11 RRBL VDD  rr1  VSS  sg13_lv_nmos w=1u    l=0.13u

@@ -2,10 +2,10 @@
 * sirten_predec.spice    address predecode and word enables
 * ----------------------------------------------------------------------------
 * Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
-* Row lines are static (latched address and strobe); only WCOL and the read
-* word enables WSE carry the clock, so RWLM falls two gates after CLKB.
+* Row lines are static (latched address and strobe). Only WCOL and the read
+* word enables WSE carry the clock, so RWLM falls three gates after CLK.
 
-.subckt sirten_predec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLKB
+.subckt sirten_predec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLK
 + P0W0 P0W1 P0W2 P0W3 P0R0 P0R1 P0R2 P0R3 P1S0 P1S1 P1S2 P1S3
 + WCOL0 WCOL1 WCOL2 WCOL3 WSE0 WSE1 WSE2 WSE3 RSEL0 RSEL1 RSEL2 RSEL3
 + VDD VSS
@@ -185,94 +185,128 @@ XN2M3 RSEL3 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 * ----------------------------------------------------------------------------
 * Strobed word selects
 * ----------------------------------------------------------------------------
-* WCB = NAND3(s1, s0, WEL), then WCOL = NOR(CLKB, WCB): high phase of a write
-XP1C0 WCB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C0 WCB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C0 WCB0 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C0 WCB0 S1B  yc0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
-XN2C0 yc0a S0B  yc0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C0 yc0b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C0 pc0  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ sixteen write gates of a column pair
-XP5C0 WCOL0 WCB0 pc0  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4C0 WCOL0 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5C0 WCOL0 WCB0 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+* The word and strobe are combined ahead of the clock edge, so only a NAND2
+* with CLK at the top of its stack and one inverter lie in the clock path.
+* WCOL: high phase of a write
+XP1C0 cb0  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C0 cb0  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C0 cb0  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C0 cb0  S1B  c0a  VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ static, off the clock path
+XN2C0 c0a  S0B  c0b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C0 c0b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C0 cs0  cb0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4C0 cs0  cb0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5C0 cg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6C0 cg0  cs0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5C0 cg0  CLK  c0c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6C0 c0c  cs0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7C0 WCOL0 cg0  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ 32 column gates and wire
+XN7C0 WCOL0 cg0  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C1 WCB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C1 WCB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C1 WCB1 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C1 WCB1 S1B  yc1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C1 yc1a WSL0 yc1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C1 yc1b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C1 pc1  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5C1 WCOL1 WCB1 pc1  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4C1 WCOL1 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5C1 WCOL1 WCB1 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1C1 cb1  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C1 cb1  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C1 cb1  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C1 cb1  S1B  c1a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C1 c1a  WSL0 c1b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C1 c1b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C1 cs1  cb1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4C1 cs1  cb1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5C1 cg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6C1 cg1  cs1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5C1 cg1  CLK  c1c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6C1 c1c  cs1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7C1 WCOL1 cg1  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN7C1 WCOL1 cg1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C2 WCB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C2 WCB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C2 WCB2 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C2 WCB2 WSL1 yc2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C2 yc2a S0B  yc2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C2 yc2b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C2 pc2  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5C2 WCOL2 WCB2 pc2  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4C2 WCOL2 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5C2 WCOL2 WCB2 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1C2 cb2  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C2 cb2  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C2 cb2  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C2 cb2  WSL1 c2a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C2 c2a  S0B  c2b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C2 c2b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C2 cs2  cb2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4C2 cs2  cb2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5C2 cg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6C2 cg2  cs2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5C2 cg2  CLK  c2c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6C2 c2c  cs2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7C2 WCOL2 cg2  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN7C2 WCOL2 cg2  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C3 WCB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C3 WCB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C3 WCB3 WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C3 WCB3 WSL1 yc3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C3 yc3a WSL0 yc3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C3 yc3b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C3 pc3  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5C3 WCOL3 WCB3 pc3  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4C3 WCOL3 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5C3 WCOL3 WCB3 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1C3 cb3  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2C3 cb3  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3C3 cb3  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1C3 cb3  WSL1 c3a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C3 c3a  WSL0 c3b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3C3 c3b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4C3 cs3  cb3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4C3 cs3  cb3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5C3 cg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6C3 cg3  cs3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5C3 cg3  CLK  c3c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6C3 c3c  cs3  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7C3 WCOL3 cg3  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XN7C3 WCOL3 cg3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-* WRB = NAND3(s1, s0, REL), then WSE = NOR(CLKB, WRB): high phase of a read.
-* WSE is also the word's PCH_B, so only its four RBLs float.
-XP1E0 WRB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E0 WRB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E0 WRB0 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E0 WRB0 S1B  ye0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
-XN2E0 ye0a S0B  ye0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E0 ye0b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E0 pe0  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ sixteen RWLM gates and four precharge gates
-XP5E0 WSE0 WRB0 pe0  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4E0 WSE0 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5E0 WSE0 WRB0 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+* WSE: high phase of a read. WSE is also the word's PCH_B, so only its four
+* RBLs float.
+XP1E0 eb0  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E0 eb0  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E0 eb0  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E0 eb0  S1B  e0a  VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ static, off the clock path
+XN2E0 e0a  S0B  e0b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E0 e0b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E0 es0  eb0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4E0 es0  eb0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5E0 eg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6E0 eg0  es0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5E0 eg0  CLK  e0c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6E0 e0c  es0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7E0 WSE0 eg0  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u  $ 16 RWLM gates, 4 precharge gates, wire
+XN7E0 WSE0 eg0  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E1 WRB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E1 WRB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E1 WRB1 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E1 WRB1 S1B  ye1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E1 ye1a WSL0 ye1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E1 ye1b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E1 pe1  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5E1 WSE1 WRB1 pe1  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4E1 WSE1 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5E1 WSE1 WRB1 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1E1 eb1  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E1 eb1  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E1 eb1  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E1 eb1  S1B  e1a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E1 e1a  WSL0 e1b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E1 e1b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E1 es1  eb1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4E1 es1  eb1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5E1 eg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6E1 eg1  es1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5E1 eg1  CLK  e1c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6E1 e1c  es1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7E1 WSE1 eg1  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
+XN7E1 WSE1 eg1  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E2 WRB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E2 WRB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E2 WRB2 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E2 WRB2 WSL1 ye2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E2 ye2a S0B  ye2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E2 ye2b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E2 pe2  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5E2 WSE2 WRB2 pe2  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4E2 WSE2 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5E2 WSE2 WRB2 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1E2 eb2  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E2 eb2  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E2 eb2  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E2 eb2  WSL1 e2a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E2 e2a  S0B  e2b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E2 e2b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E2 es2  eb2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4E2 es2  eb2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5E2 eg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6E2 eg2  es2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5E2 eg2  CLK  e2c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6E2 e2c  es2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7E2 WSE2 eg2  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
+XN7E2 WSE2 eg2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E3 WRB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E3 WRB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E3 WRB3 REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E3 WRB3 WSL1 ye3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E3 ye3a WSL0 ye3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E3 ye3b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E3 pe3  CLKB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XP5E3 WSE3 WRB3 pe3  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN4E3 WSE3 CLKB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
-XN5E3 WSE3 WRB3 VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XP1E3 eb3  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP2E3 eb3  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XP3E3 eb3  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN1E3 eb3  WSL1 e3a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2E3 e3a  WSL0 e3b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN3E3 e3b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP4E3 es3  eb3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XN4E3 es3  eb3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP5E3 eg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP6E3 eg3  es3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN5E3 eg3  CLK  e3c  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN6E3 e3c  es3  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP7E3 WSE3 eg3  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
+XN7E3 WSE3 eg3  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 .ends

@@ -52,9 +52,14 @@ XMP3P  RBL3  rselb3 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
 * ----------------------------------------------------------------------------
 
 * VREF onto SREF while PCH is high
-XMRFN  VREF  PCH    SREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
-XMRFP  VREF  pchb   SREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
-XCREF  SREF  VSS    cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
+XMRFN  VREF  PCH    sstore VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
+XMRFP  VREF  pchb   sstore VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
+XCREF  sstore VSS   cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
+* An always-on copy of a bitline pass gate puts the same impedance between
+* SREF and its capacitor as between SAIN and the bitline. Without it the
+* latch kicks SAIN further than SREF at ss and flips a 20 mV input.
+XMRGN  sstore VDD   SREF VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies XMP0N
+XMRGP  sstore VSS   SREF VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies XMP0P
 
 * ----------------------------------------------------------------------------
 * Calibration path
@@ -68,6 +73,7 @@ XMCAP  VREF  calpb  SAIN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ copies XMRFP
 * bitline stand-in, on SAIN only while CAL is high
 XMCCN  ccal  CAL    SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
 XMCCP  ccal  calb   SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
+XMCCH  ccal  CAL    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ parks the stand-in at VDD
 XCCAL  ccal  VSS    cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
 
 .ends sirten_readmux

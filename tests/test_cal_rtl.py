@@ -37,7 +37,7 @@ def read_figures(log):
 @pytest.fixture(scope="module")
 def simulation(tmp_path_factory):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
-        pytest.skip("Icarus Verilog is not installed")
+        pytest.fail("Icarus Verilog is not installed")
     binary = tmp_path_factory.mktemp("icarus") / "sirten_cal_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, SOURCES)],
                    check=True, capture_output=True, text=True)

@@ -1,0 +1,115 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+====================
+SIRTEN design notes
+====================
+
+Each note gives a failure met while the first cut was built, its cause and
+its fix. Figures name the run that showed them.
+
+1. Bitcell
+==========
+
+1.1 Write trip too low
+    The first sizes (pull-up 0.15/0.5 um, pull-down 0.3/0.5 um, pass gates
+    0.6/0.13 um) gave a 26 mV nominal write trip at sf, 0.55 V, because the
+    two series pass gates were too weak against the pull-up. The pull-up was
+    lengthened to 1 um and the pass gates widened to 1.2 um (cell bench,
+    every corner, 200 samples, mean minus 3 sigma now 75 mV or more).
+
+1.2 Cell leakage
+    A cell leaked 5.3 nA at ff, 0.75 V, 85 C. In this kit a long lv NMOS
+    leaks far more than a minimum-length one (0.4 nA at L = 0.13 um against
+    4.8 nA at L = 0.5 um, W = 0.15 um), a reverse short-channel effect. The
+    pull-downs are now 0.3/0.13 um, and one idle cell leaks 0.87 nA (scratch
+    leakage bench, ff, one cell).
+
+2. Write driver
+===============
+
+2.1 Too slow at ss
+    A NAND2 driver with 2 um stacks flipped a cell 41 ns after WEN at ss,
+    0.55 V, 0 C. A NOR predrive and a large output inverter brought this to
+    27.8 ns (scratch driver bench, ss, 115 fF per line). The margin to the
+    30 ns budget is small.
+
+3. Row path and control
+=======================
+
+3.1 RWLM fall 27 ns after CLK at ss
+    CLKB drove about 60 fF of gates through a 1 um NMOS, and WSE came from a
+    NOR whose PMOS stack drove sixteen RWLM gates. The word and strobe are
+    now combined before the edge, and each clocked enable is a NAND2 with CLK
+    at the top of its stack followed by one large inverter. The RWLM NAND
+    switches at the top of its stack. RWLM now falls 12.8 ns after CLK at ss
+    (scratch periphery bench, ss).
+
+3.2 Replica bitline restored too slowly
+    A 1 um precharge PMOS took over 40 ns to restore the replica bitline at
+    ss, so the next SAE fired early. The replica precharge is 3 um and its
+    ground driver releases through a 2 um PMOS.
+
+4. Sense latch and read mux
+===========================
+
+4.1 Trim nearly inert on the input-pair drains
+    MOS-gate varactors on the input-pair drains gave a 20 mV span at tt,
+    because a drain near 0.55 V barely inverts the varactor. The trim was
+    moved to MIM units on the outputs.
+
+4.2 Decisions that carry the previous one
+    To make the first cut decide at ss, 0 C, the input-pair drains were left
+    without reset. The trip point then followed the last decision: at ss the
+    output repeated itself for any input within 64 mV, and at tt it moved by
+    at least 34 mV (scratch history bench, no mismatch). All four internal
+    nodes are now reset.
+
+4.3 SR latch load set by its own state
+    A NAND SR gate loads outp and outn by its stored state, which kept 20 to
+    30 mV of history at tt after the reset was restored. Equal inverters
+    now buffer both outputs ahead of a NOR SR latch.
+
+4.4 Trim switches that open at ss
+    PMOS top-plate switches stop conducting once the outputs fall about
+    100 mV at ss, so the trim acted only at the start of a decision and
+    differently at each corner. The units are now switched at their bottom
+    plates by NMOS to VSS, with full gate drive at every corner.
+
+4.5 Unequal kickback
+    At SAE the input pair pulled SAIN down by about 125 mV and SREF by about
+    90 mV at ss, because SREF's capacitor sat on the node while the bitline
+    sat behind the mux pass gate. A +20 mV input was read as -12 mV. SREF
+    now sits behind an always-on copy of the bitline pass gate.
+
+4.6 No decision at ss (open)
+    With the fixes above the latch reads correctly at tt (access bench, tt,
+    14.7 ns) but still registers no Q = 1 at ss, 0 C, 0.55 V. The input pair
+    runs near threshold, the three-high NMOS stack discharges an output in
+    about 10 ns, and the output inverter switches only once the output is
+    near 0 V. Three designs were tried (the first cut, a double-tail and an
+    enable-gated variant, and the reset StrongARM now in place). The case
+    stays open and is listed in ``signoff/pending``.
+
+5. Simulation
+=============
+
+5.1 Operating point of the core
+    The first access run at ss took 15 minutes, most of it in failed gmin
+    and source stepping, because nodes between the series write pass gates,
+    behind switched trim capacitors and on the calibration stand-in
+    capacitor have no DC path. The stand-in now has one, and every run adds
+    a 1 TOhm shunt on each node (``rshunt`` in the configuration), after
+    which dynamic gmin stepping converges.
+
+5.2 Controller start-up in Verilator
+    Verilator starts at 0 and sees no edge at time zero, so RST_N held low
+    from the start did not reset the controller before the first CLK edge.
+    The library is built with ``--x-initial-edge``.
+
+5.3 $ROOT in a listed cell
+    signoff copies listed cells into the run without replacing $ROOT, so the
+    controller's d_cosim library was not found. ``cells/sirten_cal.spice``
+    is included by the decks and by ``cells/sirten.spice`` instead of being
+    listed.

@@ -1,0 +1,143 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings against the SIRTEN plan
+.. ---------------------------------------------------------------------------
+
+=====================
+SIRTEN design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who were given only the
+specification and the plan. Each finding below was shown with a failing case,
+and the plan was fixed before any circuit was drawn. Later cases found while
+the first cut was built are listed in Section 2. Severity is high where the
+specification or CI could not be met as planned.
+
+The findings, their fixes and the runs that cover them are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - 4,000 transistors at 10.6 us per Newton iteration and 300 to 600
+       iterations per cycle put each pattern run at 40 to 80 minutes and CI
+       past 120 minutes.
+     - high
+     - Near 15 events per cycle, pin edges on CLK edges, at most 4,000
+       transistors, every bench but function and pattern on the core with
+       the trim from sources, pattern time limit set from the measured cost.
+     - The function bench prints ``newton_per_cycle`` through
+       ``benches/readcheck.py``; the pattern bench has its own ``minutes``.
+       Measured figures are in the README.
+   * - DR2
+     - A sign-only 4-bit search ends up to one LSB below the trip point.
+     - high
+     - A half-LSB unit on ``outp``, switched in only while CAL is high.
+     - ``trim`` bench (offset_calibrated, ss, 40 samples); the Icarus test
+       ``tests/test_cal_rtl.py`` runs every trip code.
+   * - DR3
+     - Half-selected RBLs released from precharge are kicked 12 to 90 mV.
+     - high
+     - Precharge released per word column (``WSE`` is the word's
+       ``PCH_B``); data-gated device at the RBL end of the read stack.
+     - ``halfselect`` bench at every corner and both supplies, with ones
+       in every cell; the planted fault ``rwlm_ignores_word``.
+   * - DR4
+     - Input latches reopening on the falling edge corrupt the ending write.
+     - high
+     - Latches reopen on a long-channel delayed clock, after WCOL, WEN and
+       WSE have returned; every clocked enable is gated by CLK itself.
+     - ``function`` bench: two pairs of opposite writes with pins changed
+       5 ns after the rising edge.
+   * - DR5
+     - An unprecharged SAIN shares charge with the next RBL; kickback on a
+       floating SAIN against a stiff VREF.
+     - medium
+     - Mux kept on through precharge; VREF sampled per latch onto a 26 fF
+       capacitor behind a copy of the bitline pass gate; a 26 fF stand-in
+       on SAIN in calibration.
+     - ``function`` bench reads 1111 then 0000 on the same bits; ``access``
+       bench prints ``hold_differential_mv``.
+   * - DR6
+     - A capacitive trim span cannot hold a 40 to 55 mV window at every
+       corner when taken from code 8.
+     - medium
+     - Span measured from the average of codes 7 and 8.
+     - ``trimspan`` bench at every corner and both supplies.
+   * - DR7
+     - A 4.75 sigma weak cell leaves only 45 to 66 mV at SAE with 150 mV of
+       nominal swing.
+     - medium
+     - SAE from a four-stack replica bitline, SAE pulse independent of
+       CLK.
+     - ``access`` bench at ss. The model bench that prints the weak-cell
+       differential is not built yet (listed in ``signoff/pending``).
+   * - DR8
+     - Benches that pass when nothing happened.
+     - medium
+     - Errors counted against the full expected list, windows anchored on
+       each read's RWLM fall, a cell sample that never flips scores 0 mV,
+       states set by initial conditions.
+     - ``tests/test_readcheck.py``; the planted fault ``cal_done_stuck``
+       makes every read of the function bench count as wrong.
+
+2. Later cases
+==============
+
+The cases below were found after the plan was fixed. The first was found by
+reading the plan; the others came from simulation of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - ``sirten_core`` with TRIM or DEC wires crossed between latches passes
+       every row, since the macro benches have no mismatch and the trim
+       bench uses one latch. Raw offsets of +16 and -16 mV would end near
+       32 mV.
+     - high
+     - A test copy of the core with four different known latch offsets, its
+       final codes checked against the offsets.
+     - Not built yet, listed in ``signoff/pending`` as ``crossed-trim-wires``.
+   * - R2
+     - The latch's input-pair drains had no reset, so each decision started
+       from the last one. At ss, 0 C the first cut repeated its previous
+       output for inputs within 64 mV, and at tt it carried at least 34 mV
+       of history.
+     - high
+     - All four internal nodes reset; outputs buffered by equal inverters,
+       since an SR gate loads them by its stored state.
+     - Scratch history bench (trip point after a forced 0 and a forced 1).
+       At tt about 19 mV of history remains; the latch does not yet decide
+       at ss. Listed in ``signoff/pending``.
+   * - R3
+     - Latch kickback pulls SAIN about 125 mV and SREF about 90 mV at ss,
+       which flips a 20 mV input.
+     - high
+     - SREF sits behind an always-on copy of the bitline pass gate.
+     - ``trimspan`` and ``trim`` benches.
+   * - R4
+     - Floating nodes (between the series write pass gates, behind switched
+       trim capacitors, the calibration stand-in capacitor) made the
+       operating point of the core fall back to a transient one after 15
+       minutes.
+     - medium
+     - DC paths for the stand-in capacitor; a 1 TOhm shunt on every node
+       (``rshunt``) as a convergence aid, which adds at most 0.75 pA per
+       node and nothing to VSSA.
+     - Every core and macro bench.
