@@ -8,6 +8,8 @@ SIRTEN trim bench, latch offset before and after the controller's search
 * search, with CAL low again. Both come from the same instances, so from the
 * same mismatch draw. CAL reaches the mux and latch straight from the
 * controller here, about 7 ns after the rising edge and well before SAE.
+* Every tran follows a reset, because the d_cosim controller restarts only
+* then, and the sources are altered after it.
 
 .param vdd=0.55
 .include ../cells/sirten_cal.spice
@@ -75,13 +77,14 @@ compose weights values 1 2 4 8
 * Raw offset, controller held in reset
 * ----------------------------------------------------------------------------
 * Q = 1 means SAIN lies below the trip point. Nine halvings of +-64 mV.
-alter @vrst[pwl] = [ 0 0 1u 0 ]
-alter @vrsel[pwl] = [ 0 $&vsup 1u $&vsup ]
 let low = -0.064
 let high = 0.064
 let step = 0
 while step < 9
   let middle = (low + high)/2
+  reset
+  alter @vrst[pwl] = [ 0 0 1u 0 ]
+  alter @vrsel[pwl] = [ 0 $&vsup 1u $&vsup ]
   alter vdiff dc = $&middle
   tran 0.5n 350n 0 2n
   let qend = v(q)[length(v(q)) - 1]
@@ -99,8 +102,6 @@ let raw_offset_mv = 500*(low + high)
 * Residual offset after the controller's search
 * ----------------------------------------------------------------------------
 let reset_end = 100e-9 + vsup/8e6
-alter @vrst[pwl] = [ 0 0 100n 0 $&reset_end $&vsup ]
-alter @vrsel[pwl] = [ 0 0 1350n 0 1352n $&vsup ]
 let low = -0.064
 let high = 0.064
 let code = 0
@@ -108,6 +109,9 @@ let done_time = 0
 let step = 0
 while step < 9
   let middle = (low + high)/2
+  reset
+  alter @vrst[pwl] = [ 0 0 100n 0 $&reset_end $&vsup ]
+  alter @vrsel[pwl] = [ 0 0 1350n 0 1352n $&vsup ]
   alter vdiff dc = $&middle
   tran 0.5n 1650n 0 2n
   meas tran done_at$&step when v(cal_done)=$&half rise=1

@@ -85,12 +85,27 @@ its fix. Figures name the run that showed them.
 
 4.6 No decision at ss (open)
     With the fixes above the latch reads correctly at tt (access bench, tt,
-    14.7 ns) but still registers no Q = 1 at ss, 0 C, 0.55 V. The input pair
-    runs near threshold, the three-high NMOS stack discharges an output in
-    about 10 ns, and the output inverter switches only once the output is
-    near 0 V. Three designs were tried (the first cut, a double-tail and an
-    enable-gated variant, and the reset StrongARM now in place). The case
-    stays open and is listed in ``signoff/pending``.
+    14.7 ns) and its trim spans 53 to 115 mV at every corner and supply but
+    one (trimspan bench). At ss, 0 C, 0.55 V it registers no decision. The
+    input pair runs near threshold once kickback has pulled its gates to
+    about 0.45 V, so both outputs sag together to about 0.4 V. There the lv
+    PMOS conducts only about 20 nA at a gate drive of 0.35 V, so neither the
+    cross-coupled PMOS nor the set inverter acts until an output is near
+    0 V, and the NMOS pair regenerates with a time constant of about 8 ns.
+    The attempts so far, each run with the scratch history and trim benches
+    at ss and tt:
+
+    a. the first cut, without drain reset (Section 4.2);
+    b. a double-tail latch with a PMOS tail, which never decided Q = 1 at
+       ss, and an enable-gated StrongARM with 58 mV of history at ss;
+    c. the reset StrongARM with bottom-plate trim now in place, with the
+       input pair at 4/0.3 um and at 8/0.2 um;
+    d. c with a second cross-coupled NMOS pair footed by SAE delayed two
+       gates, which left the outputs at 0.37 V after 13 ns.
+
+    A latch whose regeneration happens while its outputs are still near
+    VDD, or a preamplifier ahead of it, is the next step. The case stays
+    open in ``signoff/pending``.
 
 5. Simulation
 =============
