@@ -47,14 +47,14 @@ The runs named below were made with `signoff sim signoff/sirten.toml BENCH` on t
 | cal_cycles | at most 64 | not measured by its row (8 in the function run) | no | pattern; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
 | read_access | at most 50 ns | no decision at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
-| half_select | at most 10 mV | 3.9 mV at 0.55 V, 7.6 mV at 0.75 V | at tt | halfselect, tt, 0.55 and 0.75 V |
+| half_select | at most 10 mV | 9.2 mV worst (fs, 0.75 V), 1.2 to 9.2 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
 | offset_calibrated | at most 5 mV | 63.9 mV (the latch does not decide at ss) | no | trim, ss, 0.55 V, 3 samples |
 | offset_raw (stretch) | reported | not meaningful at ss (every search ends at its range) | no | trim, ss, 0.55 V, 3 samples |
 | trim_span | at least 40 mV | 53 to 115 mV at nine points, 0 mV at ss, 0.55 V | no | trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.5 mV (fs), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
 | write_margin | at least 40 mV | 75.0 mV (sf), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
 | standby_leakage | at most 400 nA | 135 nA (whole core 770 nA) | yes | standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 5.8 uA | yes | active, tt, 0.6 V, 27 C |
+| active_current | at most 50 uA | 6.2 uA | yes | active, tt, 0.6 V, 27 C |
 | model_agreement | at most 15% | not built | no | model |
 | fail_probability (stretch) | below 1e-6 | not built | no | model |
 | area (stretch) | reported | no layout yet | no | layout |
