@@ -86,7 +86,10 @@ its fix. Figures name the run that showed them.
 4.6 No decision at ss (open)
     With the fixes above the latch reads correctly at tt (access bench, tt,
     14.7 ns) and its trim spans 53 to 115 mV at every corner and supply but
-    one (trimspan bench). At ss, 0 C, 0.55 V it registers no decision. The
+    one (trimspan bench). At ss, 0 C, 0.55 V it makes no reliable decision
+    on inputs within 64 mV (trimspan and trim benches), and on a full read
+    swing Q follows RWLM by 64.3 ns, about 40 ns after SAE (access bench,
+    ss, in CI). The
     input pair runs near threshold once kickback has pulled its gates to
     about 0.45 V, so both outputs sag together to about 0.4 V. There the lv
     PMOS conducts only about 20 nA at a gate drive of 0.35 V, so neither the

@@ -123,8 +123,8 @@ reading the plan; the others came from simulation of the first cut.
      - All four internal nodes reset; outputs buffered by equal inverters,
        since an SR gate loads them by its stored state.
      - Scratch history bench (trip point after a forced 0 and a forced 1).
-       At tt about 19 mV of history remains; the latch does not yet decide
-       at ss. Listed in ``signoff/pending``.
+       At tt about 19 mV of history remains; at ss the latch makes no
+       reliable small-signal decision. Listed in ``signoff/pending``.
    * - R3
      - Latch kickback pulls SAIN about 125 mV and SREF about 90 mV at ss,
        which flips a 20 mV input.

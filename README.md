@@ -38,18 +38,18 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification with the run that made its figure. All figures come from the schematic with estimated wire loads, since no block is drawn yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-The runs named below were made with `signoff sim signoff/sirten.toml BENCH` on the schematic netlists of this tree, except the cell rows, which were made with the same deck and cell in a scratch configuration with the same corners. CI repeats every run in `signoff run`.
+The figures come from `signoff run signoff/sirten.toml` in CI on the schematic netlists of this tree, except the cell rows, which come from 200-sample runs of the same deck and cell in a scratch configuration with the same corners (CI repeats them).
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
 | function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (1,442 Newton iterations per cycle) |
-| pattern | 0 bit errors | not measured | no | pattern, every corner, 0.55 and 0.75 V: a run needs about 3 hours and is stopped at 10 minutes |
+| pattern | 0 bit errors | not measured | no | pattern, every corner, 0.55 and 0.75 V: a run needs about 3 hours and is stopped at 3 minutes |
 | cal_cycles | at most 64 | not measured by its row (8 in the function run) | no | pattern; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
-| read_access | at most 50 ns | no decision at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
+| read_access | at most 50 ns | 64.3 ns at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
 | half_select | at most 10 mV | 9.2 mV worst (fs, 0.75 V), 1.2 to 9.2 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | 63.9 mV (the latch does not decide at ss) | no | trim, ss, 0.55 V, 3 samples |
-| offset_raw (stretch) | reported | not meaningful at ss (every search ends at its range) | no | trim, ss, 0.55 V, 3 samples |
+| offset_calibrated | at most 5 mV | 63.9 mV (no small-signal decision at ss) | no | trim, ss, 0.55 V, 40 samples |
+| offset_raw (stretch) | reported | sigma 46.3 mV, inflated by searches that end at the +64 mV range limit | no | trim, ss, 0.55 V, 40 samples |
 | trim_span | at least 40 mV | 53 to 115 mV at nine points, 0 mV at ss, 0.55 V | no | trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.5 mV (fs), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
 | write_margin | at least 40 mV | 75.0 mV (sf), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
@@ -63,7 +63,7 @@ The runs named below were made with `signoff sim signoff/sirten.toml BENCH` on t
 | flow_slack | at least 0 ns | not built | no | flow |
 | flow_violations | 0 | not built | no | flow |
 
-The sense latch does not decide at ss, 0 C, 0.55 V, where the lv threshold is close to the supply. That case is described in the design notes, Section 4.6, and it holds back the read access, calibrated offset, trim span and pattern rows.
+At ss, 0 C, 0.55 V, where the lv threshold is close to the supply, the sense latch makes no reliable decision on small inputs and takes about 40 ns after SAE on a full read swing. That case is described in the design notes, Section 4.6, and it holds back the read access, calibrated offset and trim span rows.
 
 ## 3. Use
 
