@@ -10,7 +10,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tests/cases/sirten_cal_tb.sv", ROOT / "rtl/sirten_cal.sv"]
 FIGURES = ("calibrations", "failures", "unknown_outputs")
 
 # Trip codes 0 to 16, then a search restarted by reset
@@ -35,13 +34,10 @@ def read_figures(log):
 # ============================================================================
 
 @pytest.fixture(scope="module")
-def simulation(tmp_path_factory):
+def simulation():
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         pytest.fail("Icarus Verilog is not installed")
-    binary = tmp_path_factory.mktemp("icarus") / "sirten_cal_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), *map(str, SOURCES)],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["make", "-s", "logic"], cwd=ROOT, check=True, capture_output=True, text=True, timeout=120)
     return run.stdout
 
 
