@@ -131,3 +131,22 @@ its fix. Figures name the run that showed them.
     controller's d_cosim library was not found. ``cells/sirten_cal.spice``
     is included by the decks and by ``cells/sirten.spice`` instead of being
     listed.
+
+5.4 Controller restart between transients
+    A second ``tran`` in one ngspice session did not restart the d_cosim
+    controller, so CAL_DONE never rose in the trim bench's later searches.
+    Every ``tran`` of the trim bench now follows ``reset``, and the sources
+    are altered after it.
+
+5.5 A planted fault that voided the half-select run
+    With the RWLM fault planted, reads of word 1 never pulled RWLM1 low,
+    their anchor measures failed and the whole run errored out, which does
+    not count as a catch. Each read's window now opens at its own RWLM fall
+    found from the waveform, or 8 ns after its clock edge when RWLM never
+    falls. A run with no read seen prints no figure.
+
+5.6 Active current without reads
+    The first read list of the active bench returned 1111 four times and
+    then 0000 four times, so its check that Q toggles on every read failed
+    without voiding the run. The reads now alternate, and the current
+    figure rests on that check.
