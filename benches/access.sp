@@ -83,5 +83,6 @@ let margins[2] = sain_at2 - sref_at2
 let margins[3] = sain_at3 - sref_at3
 let hold_differential_mv = 1e3*vecmin(margins)
 print read_access_ns hold_differential_mv
+quit
 .endc
 .end

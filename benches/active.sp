@@ -54,5 +54,6 @@ meas tran supply_current avg i(vdd) from=150n to=850n
 let seventh_toggle = toggles_q0
 let supply_current_ua = -1e6*supply_current
 print supply_current_ua
+quit
 .endc
 .end

@@ -76,6 +76,7 @@ let trip_one = vecmax(side_one * (v(xc.q) lt v(xc.qb)) * v(wbl))
 let trip_two = vecmax(side_two * (v(xc.qb) lt v(xc.q)) * v(wblb))
 let write_trip_mv = 500 * (trip_one + trip_two - abs(trip_one - trip_two))
 echo "write_trip_mv = $&write_trip_mv"
+quit
 .endc
 
 .end

@@ -48,5 +48,6 @@ rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q0) v(q1) v(q2) v(q3) v(cal_done) v(clk) v(rst_n)
+quit
 .endc
 .end

@@ -93,5 +93,6 @@ print seen selected_swing_mv
 if seen gt 0
   print rbl_excursion_mv
 end
+quit
 .endc
 .end

@@ -88,15 +88,33 @@ def function_accesses():
     return writes + reads
 
 
+def alternating(words):
+    """Orders (row, word) pairs so that consecutive checkerboard values differ.
+
+    A latch that keeps its last decision then fails on every read.
+    """
+    odd = [item for item in words if sum(item) % 2]
+    even = [item for item in words if not sum(item) % 2]
+    if abs(len(odd) - len(even)) > 1:
+        raise ValueError("the words cannot alternate")
+    first, second = (odd, even) if len(odd) > len(even) else (even, odd)
+    order = [item for pair in zip(first, second) for item in pair]
+    return order + first[len(second):]
+
+
 def pattern_accesses():
-    """Checkerboard on every word, then its inverse on the far row and word column."""
-    everywhere = [(row, word) for row in range(ROWS) for word in range(WORDS)]
-    far = [(ROWS - 1, word) for word in range(WORDS)] + [(row, WORDS - 1) for row in range(ROWS - 1)]
+    """Checkerboard on every word, then its inverse on the far row and word column.
+
+    Every third access changes its pins 5 ns after the previous rising edge,
+    so the write race at the end of a cycle is run at every corner.
+    """
+    everywhere = alternating([(row, word) for row in range(ROWS) for word in range(WORDS)])
+    far = alternating([(ROWS - 1, word) for word in range(WORDS)] + [(row, WORDS - 1) for row in range(ROWS - 1)])
     accesses = [Access("write", row, word, checkerboard(row, word)) for row, word in everywhere]
     accesses += [Access("read", row, word) for row, word in everywhere]
     accesses += [Access("write", row, word, 0b1111 ^ checkerboard(row, word)) for row, word in far]
     accesses += [Access("read", row, word) for row, word in far]
-    return accesses
+    return [dataclasses.replace(item, late=index % 3 == 2) for index, item in enumerate(accesses)]
 
 
 def initial_state(name):

@@ -38,5 +38,6 @@ meas tran supply_current avg i(vdd) from=1.5u to=2u
 let array_leakage_na = 1e9*array_current
 let core_standby_na = -1e9*supply_current
 print array_leakage_na core_standby_na
+quit
 .endc
 .end

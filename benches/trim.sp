@@ -138,5 +138,6 @@ end
 let signed_residual = 500*(low + high)
 let residual_offset_mv = abs(signed_residual)
 print raw_offset_mv residual_offset_mv signed_residual code
+quit
 .endc
 .end

@@ -128,6 +128,7 @@ if lower < upper
   let span_mv = 1000 * lower
 end
 echo "span_mv = $&span_mv"
+quit
 .endc
 
 .end

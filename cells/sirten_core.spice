@@ -146,4 +146,19 @@ Cw_rsel0 RSEL0 VSS 6f
 Cw_rsel1 RSEL1 VSS 6f
 Cw_rsel2 RSEL2 VSS 6f
 Cw_rsel3 RSEL3 VSS 6f
+
+* Input pins, about 50 um from the macro edge to the input latches
+Cw_clk   CLK   VSS 10f
+Cw_a0    A0    VSS 10f
+Cw_a1    A1    VSS 10f
+Cw_a2    A2    VSS 10f
+Cw_a3    A3    VSS 10f
+Cw_ws0   WS0   VSS 10f
+Cw_ws1   WS1   VSS 10f
+Cw_d0    D0    VSS 10f
+Cw_d1    D1    VSS 10f
+Cw_d2    D2    VSS 10f
+Cw_d3    D3    VSS 10f
+Cw_we    WE    VSS 10f
+Cw_re    RE    VSS 10f
 .ends

@@ -60,3 +60,30 @@ def test_stimulus_measures_the_rwlm_of_each_read():
     first = sequence.expected_reads("function")[0]
     assert f".meas tran rf0 when v(xdut.xcore.rwlm{first.rwlm})" in text
     assert text.count(".ic ") == 256
+
+
+def test_pattern_reads_never_repeat_the_last_word():
+    words = [read.expected for read in sequence.expected_reads("pattern")]
+    assert all(first ^ second == 0b1111 for first, second in zip(words, words[1:]))
+
+
+def test_pattern_changes_pins_late_on_reads_and_writes():
+    accesses = sequence.pattern_accesses()
+    late = [item for item in accesses if item.late]
+    assert {item.kind for item in late} == {"write", "read"}
+    assert len(late) == len(accesses) // 3
+
+
+def test_alternating_refuses_unbalanced_words():
+    try:
+        sequence.alternating([(0, 0), (0, 2), (1, 1)] + [(2, 0)])
+    except ValueError:
+        return
+    raise AssertionError("three even words and one odd cannot alternate")
+
+
+def test_alternating_keeps_every_word_once():
+    words = [(row, word) for row in range(3) for word in range(4)]
+    order = sequence.alternating(words)
+    assert sorted(order) == sorted(words)
+    assert all(sum(first) % 2 != sum(second) % 2 for first, second in zip(order, order[1:]))
