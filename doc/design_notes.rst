@@ -150,3 +150,54 @@ its fix. Figures name the run that showed them.
     then 0000 four times, so its check that Q toggles on every read failed
     without voiding the run. The reads now alternate, and the current
     figure rests on that check.
+
+5.7 Every transient run twice
+    No ``.control`` block ended in ``quit``, so ngspice in batch mode ran
+    the ``.tran`` card again after the block, and the solver settings
+    (Sparse, ``reltol=1e-4``) doubled the iterations once more. The function
+    run took 1,442 Newton iterations per cycle and 31 minutes alone. Every
+    control block now ends in ``quit``, and the configuration uses KLU at
+    the default ``reltol``. The function run at tt then met function_tt
+    with 735 iterations per cycle in 18 minutes, with about ten other runs
+    on the machine (``signoff sim signoff/sirten.toml function --corner tt``).
+
+5.8 Where a cycle's time points go
+    A 20.5-cycle copy of the function run at tt (KLU, gear, 2 ns maximum
+    step) took 12,754 iterations over 2,572 accepted and 743 rejected time
+    points, 478 s of transient. Per 100 ns cycle after calibration about 40
+    points fall in the 10 ns after the rising edge, 34 after the falling
+    edge, and about 42 are set by the 2 ns maximum step between edges.
+    Every rejection came from the truncation error test, since the same run
+    with ``itl4=25`` gave identical counts. A 10 ns maximum step saved only
+    5% of the iterations, and ``abstol=1e-10`` or 10 fF on every pin saved
+    2% or less.
+
+5.9 Truncation tolerance with the controller (open)
+    Any XSPICE device makes ngspice cut ``trtol`` from 7 to 1, which nearly
+    doubles the points of every edge. ``set xtrtol`` restores it, and three
+    settings were tried on the same 20.5-cycle copy, each with 10 fF on
+    every pin.
+
+    ========================  ==========  ===============================
+    Setting                   Iterations  Result
+    ========================  ==========  ===============================
+    trtol 1 (default)         12,754      finished at tt and ff
+    xtrtol=7, 2 ns max step   7,502       finished at tt, ss, fs; stopped
+                                          at ff and sf
+    xtrtol=7, 5 ns max step   5,835 (ss)  finished at ss; stopped at tt
+                                          and ff
+    xtrtol=3, 2 ns max step   9,150       finished at tt, ff; stopped at sf
+    ========================  ==========  ===============================
+
+    Every stop was 'timestep too small' with no node named, 6 to 11 ns after
+    a clock or pin edge. The same circuit with the controller replaced by
+    fixed trim sources ran at ``trtol`` 7 with no stop at tt, ff and sf
+    (5,834 to 7,643 iterations), so the stops come from the XSPICE devices.
+    Their cause is not found, and the benches keep ``trtol`` 1.
+
+5.10 Stiff pin nodes
+    Without XSPICE and at ``trtol`` 7, the function run stopped with
+    'timestep too small' at node ``a0``. Each pin node was 2 kOhm into two
+    gates, a time constant of about 2 ps. The core now carries an estimated
+    10 fF of wire on every input pin and the macro on RST_N, after which
+    the same runs finished.

@@ -37,7 +37,8 @@ following table.
        the trim from sources, pattern time limit set from the measured cost.
      - The function bench prints ``newton_per_cycle`` through
        ``benches/readcheck.py``; the pattern bench has its own ``minutes``.
-       Measured figures are in the README.
+       Measured figures are in the README and the design notes, Sections
+       5.7 to 5.9. The budget is not met (DR13).
    * - DR2
      - A sign-only 4-bit search ends up to one LSB below the trip point.
      - high
@@ -88,7 +89,63 @@ following table.
        each read's RWLM fall, a cell sample that never flips scores 0 mV,
        states set by initial conditions.
      - ``tests/test_readcheck.py``; the planted fault ``cal_done_stuck``
-       makes every read of the function bench count as wrong.
+       fails the controller's Icarus bench (logic_bench), since the same
+       stuck CAL_DONE made every read of the function bench count as wrong
+       at the cost of a whole-macro run.
+
+The first cut was reviewed again after it landed. Its findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR9
+     - The trim benches give SAE from a bench source for 12 to 15 ns, where
+       the real SAE at ss is 45 ns wide.
+     - high
+     - Not yet made. Both benches are to take SAE from ``sirten_ctrl``.
+     - ``trimspan`` and ``trim`` at ss, open in ``signoff/pending``.
+   * - DR10
+     - The trip point through the read mux lies about 49 mV below that on
+       ideal sources at ss.
+     - high
+     - Not yet made. SREF is to see exact dummies of every device on SAIN.
+     - ``trimspan`` with the mid-code trip printed, open.
+   * - DR11
+     - A trim code switched in the cycle of its own decision trips at
+       +63.5 mV at ff, 0.75 V, where the static code trips at -8.5 mV.
+     - high
+     - Not yet made. No trim change in a cycle whose decision is used.
+     - Residual-offset rows at ff and fs, not built yet.
+   * - DR12
+     - Minimum-length NMOS at ss, 0 C give a quarter of the current of
+       0.3 um devices, so the latch makes no decision.
+     - high
+     - Not yet made. Lengths of the plan, Section 5.
+     - read_access, trim_span and offset_calibrated at ss, open.
+   * - DR13
+     - Every bench ran its transient twice, on the slow solver at a tight
+       ``reltol``.
+     - high
+     - ``quit`` in every control block, KLU at the default ``reltol``, pin
+       wire loads. The pattern budget is not met, since ``trtol`` above 1
+       stops runs with the controller (design notes, Section 5.9).
+     - ``function`` prints ``newton_per_cycle`` (735 at tt); the pattern
+       rows stay in ``signoff/pending``.
+   * - DR14
+     - Row-major pattern reads repeat the expected word at 15 row
+       boundaries, so a latch that keeps its old decision passes there.
+     - medium
+     - Reads alternate between checkerboard values, and every third
+       access changes its pins 5 ns after the rising edge.
+     - ``tests/test_sequence.py``; the ``pattern`` bench at every corner
+       once its run fits CI.
 
 2. Later cases
 ==============

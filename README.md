@@ -42,8 +42,8 @@ The figures come from `signoff run signoff/sirten.toml` in CI on the schematic n
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (1,442 Newton iterations per cycle) |
-| pattern | 0 bit errors | not measured | no | pattern, every corner, 0.55 and 0.75 V: a run needs about 3 hours and is stopped at 3 minutes |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (735 Newton iterations per cycle, 18 minutes) |
+| pattern | 0 bit errors | not measured in CI | no | pattern, every corner, 0.55 and 0.75 V: a run takes over an hour, so CI stops it at 3 minutes |
 | cal_cycles | at most 64 | not measured by its row (8 in the function run) | no | pattern; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
 | read_access | at most 50 ns | 64.3 ns at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
