@@ -7,6 +7,11 @@ SIRTEN pattern bench, checkerboard and its inverse on the far row and column
 
 .param vdd=0.55
 .include ../cells/sirten.spice
+
+* Every read here swings the latch input by far more than its offset, so the
+* default reltol is used, which halves the iterations. Small-signal benches
+* keep the configuration's 1e-4.
+.options reltol=1e-3
 .include ../build/stim/pattern.spice
 
 * ----------------------------------------------------------------------------

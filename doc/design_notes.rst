@@ -156,8 +156,9 @@ its fix. Figures name the run that showed them.
     the ``.tran`` card again after the block, and the solver settings
     (Sparse, ``reltol=1e-4``) doubled the iterations once more. The function
     run took 1,442 Newton iterations per cycle and 31 minutes alone. Every
-    control block now ends in ``quit``, and the configuration uses KLU at
-    the default ``reltol``. The function run at tt then met function_tt
+    control block now ends in ``quit``, the configuration uses KLU, and the
+    whole-macro benches run at the default ``reltol`` (Section 5.11). The
+    function run at tt then met function_tt
     with 735 iterations per cycle in 18 minutes, with about ten other runs
     on the machine (``signoff sim signoff/sirten.toml function --corner tt``).
 
@@ -201,3 +202,13 @@ its fix. Figures name the run that showed them.
     gates, a time constant of about 2 ps. The core now carries an estimated
     10 fF of wire on every input pin and the macro on RST_N, after which
     the same runs finished.
+
+5.11 Latch decisions at the default reltol
+    With ``reltol`` at its default of 1e-3 in every bench, the trim span at
+    ff, 0.75 V read -26.5 mV in a clean-clone CI run, because the trip point
+    searches came out in no order (-22.6, -120.1, +127.9 and -2.9 mV at codes
+    0, 7, 8 and 15). The same deck at 1e-4 gave +127.9, -1.1, -25.4 and
+    -127.9 mV, a span of 114.6 mV. A latch near balance resolves on
+    differences below the solver's tolerance, so the configuration keeps
+    1e-4 and only the function and pattern decks, whose reads swing the
+    latch input by far more than its offset, set 1e-3.

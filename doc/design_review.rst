@@ -133,8 +133,8 @@ in the following table.
      - Every bench ran its transient twice, on the slow solver at a tight
        ``reltol``.
      - high
-     - ``quit`` in every control block, KLU at the default ``reltol``, pin
-       wire loads. The pattern budget is not met, since ``trtol`` above 1
+     - ``quit`` in every control block, KLU, the default ``reltol`` in the
+       whole-macro benches only, pin wire loads. The pattern budget is not met, since ``trtol`` above 1
        stops runs with the controller (design notes, Section 5.9).
      - ``function`` prints ``newton_per_cycle`` (735 at tt); the pattern
        rows stay in ``signoff/pending``.
