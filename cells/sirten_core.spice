@@ -147,7 +147,7 @@ Cw_rsel1 RSEL1 VSS 6f
 Cw_rsel2 RSEL2 VSS 6f
 Cw_rsel3 RSEL3 VSS 6f
 
-* Input pins, about 50 um from the macro edge to the input latches
+* Input pins, about 50 um from the macro edge to the input latches and muxes
 Cw_clk   CLK   VSS 10f
 Cw_a0    A0    VSS 10f
 Cw_a1    A1    VSS 10f
@@ -161,4 +161,5 @@ Cw_d2    D2    VSS 10f
 Cw_d3    D3    VSS 10f
 Cw_we    WE    VSS 10f
 Cw_re    RE    VSS 10f
+Cw_vref  VREF  VSS 10f
 .ends

@@ -46,7 +46,7 @@ def test_every_calibration_ran(simulation):
 
 
 def test_codes_and_sequence(simulation):
-    errors = [line for line in simulation.splitlines() if line.startswith("ERROR")]
+    errors = [line for line in simulation.splitlines() if line.startswith("FAIL")]
     assert read_figures(simulation)["failures"] == 0, "\n".join(errors[:20])
 
 
@@ -59,7 +59,7 @@ def test_no_unknown_output(simulation):
 # ============================================================================
 
 def test_reader_known_log():
-    log = "ERROR x\ncalibrations = 18\nfailures = 3\nunknown_outputs = 0\n"
+    log = "FAIL x\ncalibrations = 18\nfailures = 3\nunknown_outputs = 0\n"
     assert read_figures(log) == {"calibrations": 18, "failures": 3, "unknown_outputs": 0}
 
 

@@ -62,7 +62,7 @@ module sirten_cal_tb;
   always @(clk or trim or cal or cal_done)
     if (checking && (^{trim, cal, cal_done} === 1'bx)) begin
       unknown_outputs++;
-      $display("ERROR t=%0t unknown output trim=%b cal=%b cal_done=%b",
+      $display("FAIL t=%0t unknown output trim=%b cal=%b cal_done=%b",
                $time, trim, cal, cal_done);
     end
 
@@ -72,7 +72,7 @@ module sirten_cal_tb;
 
   task automatic fail(input string message);
     failures++;
-    $display("ERROR t=%0t %s", $time, message);
+    $display("FAIL t=%0t %s", $time, message);
   endtask
 
   task automatic expect_reset_state(input string where);
@@ -156,7 +156,8 @@ module sirten_cal_tb;
     $finish;
   end
 
-  // Stops a hung testbench
+  // Stops a hung testbench. Only this message starts with ERROR, so a hang
+  // voids the run while a failed check is counted.
   initial begin
     #(PERIOD * 5000);
     $display("ERROR testbench timed out");
