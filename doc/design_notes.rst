@@ -212,3 +212,14 @@ its fix. Figures name the run that showed them.
     differences below the solver's tolerance, so the configuration keeps
     1e-4 and only the function and pattern decks, whose reads swing the
     latch input by far more than its offset, set 1e-3.
+
+5.12 Pattern reads all 0000 at tt (open)
+    One pattern run at tt, 0.55 V was made outside CI (``signoff sim`` on a
+    copy of the configuration with the pattern bench's limit raised to 150
+    minutes, before VREF carried its wire load). Calibration ended in 8
+    cycles, but after the 64 checkerboard writes every read returned 0000,
+    so 164 of 332 bits were wrong. Q stayed low from the first access to the
+    end of the run. The function run, whose reads start 1 us after
+    calibration, reads correctly at the same corner. The cause is not found.
+    The run took 94 minutes with about nine other runs on the machine, at
+    142,312 Newton iterations (786 per cycle).

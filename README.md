@@ -38,13 +38,13 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification with the run that made its figure. All figures come from the schematic with estimated wire loads, since no block is drawn yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-The figures come from `signoff run signoff/sirten.toml` in CI on the schematic netlists of this tree, except the cell rows, which come from 200-sample runs of the same deck and cell in a scratch configuration with the same corners (CI repeats them).
+The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on the schematic netlists of this tree, except the pattern and cal_cycles figures, which come from one `signoff sim` run of the pattern bench at tt, 0.55 V outside CI, since CI stops every pattern run at 3 minutes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
 | function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (735 Newton iterations per cycle, 18 minutes) |
-| pattern | 0 bit errors | not measured in CI | no | pattern, every corner, 0.55 and 0.75 V: a run takes over an hour, so CI stops it at 3 minutes |
-| cal_cycles | at most 64 | not measured by its row (8 in the function run) | no | pattern; function, tt, 0.55 V |
+| pattern | 0 bit errors | 164 of 332 bits at tt, 0.55 V (every read 0000); not measured in CI | no | pattern, tt, 0.55 V, one `signoff sim` run outside CI (94 minutes); in CI every point is stopped at 3 minutes |
+| cal_cycles | at most 64 | 8 at tt, 0.55 V; not measured in CI | no | pattern, tt, 0.55 V, the same run outside CI; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
 | read_access | at most 50 ns | 64.3 ns at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
 | half_select | at most 10 mV | 9.2 mV worst (fs, 0.75 V), 1.2 to 9.2 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
