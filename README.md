@@ -42,14 +42,14 @@ The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of 
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (735 Newton iterations per cycle, 18 minutes) |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (732 Newton iterations per cycle, 15 minutes in CI) |
 | pattern | 0 bit errors | 164 of 332 bits at tt, 0.55 V (every read 0000); not measured in CI | no | pattern, tt, 0.55 V, one `signoff sim` run outside CI (94 minutes); in CI every point is stopped at 3 minutes |
 | cal_cycles | at most 64 | 8 at tt, 0.55 V; not measured in CI | no | pattern, tt, 0.55 V, the same run outside CI; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
-| read_access | at most 50 ns | 64.3 ns at ss (14.7 ns at tt) | no | access, ss, 0.55 V; access, tt, 0.55 V |
-| half_select | at most 10 mV | 9.2 mV worst (fs, 0.75 V), 1.2 to 9.2 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
+| read_access | at most 50 ns | 64.3 ns at ss | no | access, ss, 0.55 V |
+| half_select | at most 10 mV | 9.1 mV worst (fs, 0.75 V), 1.2 to 9.1 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
 | offset_calibrated | at most 5 mV | 63.9 mV (no small-signal decision at ss) | no | trim, ss, 0.55 V, 40 samples |
-| offset_raw (stretch) | reported | sigma 46.3 mV, inflated by searches that end at the +64 mV range limit | no | trim, ss, 0.55 V, 40 samples |
+| offset_raw (stretch) | reported | sigma 43.7 mV, inflated by searches that end at the +64 mV range limit | no | trim, ss, 0.55 V, 40 samples |
 | trim_span | at least 40 mV | 53 to 115 mV at nine points, 0 mV at ss, 0.55 V | no | trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.5 mV (fs), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
 | write_margin | at least 40 mV | 75.0 mV (sf), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
