@@ -220,6 +220,9 @@ its fix. Figures name the run that showed them.
     cycles, but after the 64 checkerboard writes every read returned 0000,
     so 164 of 332 bits were wrong. Q stayed low from the first access to the
     end of the run. The function run, whose reads start 1 us after
-    calibration, reads correctly at the same corner. The cause is not found.
+    calibration, reads correctly at the same corner, and so does a copy of
+    it with 50 idle cycles before the first access (0 bit errors, ngspice
+    on the deck that ``signoff sim`` wrote), so a slow drift after
+    calibration is not the cause. The cause is not found.
     The run took 94 minutes with about nine other runs on the machine, at
     142,312 Newton iterations (786 per cycle).
