@@ -47,8 +47,10 @@ Xrow15 P0W3 P0R3 P1S3 WSE0 WSE1 WSE2 WSE3 WWL15 RWL15 RWLM60 RWLM61 RWLM62 RWLM6
 * ----------------------------------------------------------------------------
 * Array
 * ----------------------------------------------------------------------------
-* The four columns of a bit share their write bitlines at the driver
-Xarray
+* The four columns of a bit share their write bitlines at the driver. The
+* supplies come first, because ngspice reads a port past about the hundredth
+* that matches a parameter (vdd) as that parameter.
+Xarray VDD VSSA
 + WBLD0 WBLD0 WBLD0 WBLD0 WBLD1 WBLD1 WBLD1 WBLD1
 + WBLD2 WBLD2 WBLD2 WBLD2 WBLD3 WBLD3 WBLD3 WBLD3
 + WBLBD0 WBLBD0 WBLBD0 WBLBD0 WBLBD1 WBLBD1 WBLBD1 WBLBD1
@@ -62,7 +64,7 @@ Xarray
 + RWLM36 RWLM37 RWLM38 RWLM39 RWLM40 RWLM41 RWLM42 RWLM43 RWLM44 RWLM45 RWLM46 RWLM47
 + RWLM48 RWLM49 RWLM50 RWLM51 RWLM52 RWLM53 RWLM54 RWLM55 RWLM56 RWLM57 RWLM58 RWLM59
 + RWLM60 RWLM61 RWLM62 RWLM63
-+ WCOL0 WCOL1 WCOL2 WCOL3 VDD VSSA sirten_array
++ WCOL0 WCOL1 WCOL2 WCOL3 sirten_array
 
 * ----------------------------------------------------------------------------
 * Read bitline precharge, PCH_B is the word enable WSE

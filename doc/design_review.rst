@@ -198,3 +198,14 @@ reading the plan; the others came from simulation of the first cut.
        (``rshunt``) as a convergence aid, which adds at most 0.75 pA per
        node and nothing to VSSA.
      - Every core and macro bench.
+   * - R5
+     - Every pull-up of the array sat on a floating node ``{vdd}``: ngspice
+       reads a port past about the hundredth of a ``.subckt`` line that
+       matches a parameter as that parameter, and VDD was the array's 195th
+       port. A written 1 sagged to 0.25 V in 68 cycles at tt, so the pattern
+       read every word as 0000.
+     - high
+     - The supplies are the array's first two ports (design notes,
+       Section 5.13).
+     - ``tests/test_netlist.py`` expands the core in ngspice and checks the
+       supply of all 512 pull-ups; it fails on the old netlist.

@@ -29,14 +29,22 @@ def wire_ff(length_um):
 
 
 def ports():
-    names = [f"WBL{c}" for c in range(COLUMNS)]
+    """The supplies come first.
+
+    ngspice 45 reads a port name that stands after about the hundredth port
+    of a .subckt line and matches a parameter as that parameter: a last port
+    VDD became the floating node {vdd}, with the bench's parameter vdd in
+    scope, and left every cell without a supply (design notes, Section 5.13).
+    """
+    names = ["VDD", "VSSA"]
+    names += [f"WBL{c}" for c in range(COLUMNS)]
     names += [f"WBLB{c}" for c in range(COLUMNS)]
     names += [f"RBL{c}" for c in range(COLUMNS)]
     names += [f"WWL{r}" for r in range(ROWS)]
     names += [f"RWL{r}" for r in range(ROWS)]
     names += [f"RWLM{m}" for m in range(ROWS * WORDS)]
     names += [f"WCOL{w}" for w in range(WORDS)]
-    return names + ["VDD", "VSSA"]
+    return names
 
 
 def cell_lines():
