@@ -103,17 +103,27 @@ def alternating(words):
 
 
 def pattern_accesses():
-    """Checkerboard on every word, then its inverse on the far row and word column.
+    """Checkerboard on every word, its inverse on the far row and word column, then every word read back.
 
+    The writes alternate between opposite words. The reads alternate between
+    the two values that the words hold at the end, and the value held by one
+    word fewer is read once more, from its first word, so that the two groups
+    differ by at most one and every read follows a read of the other value.
     Every third access changes its pins 5 ns after the previous rising edge,
     so the write race at the end of a cycle is run at every corner.
     """
     everywhere = alternating([(row, word) for row in range(ROWS) for word in range(WORDS)])
     far = alternating([(ROWS - 1, word) for word in range(WORDS)] + [(row, WORDS - 1) for row in range(ROWS - 1)])
+    final = {(row, word): checkerboard(row, word) ^ (0b1111 if (row, word) in far else 0)
+             for row, word in everywhere}
+    ones = [item for item in everywhere if final[item]]
+    zeros = [item for item in everywhere if not final[item]]
+    small, large = sorted([ones, zeros], key=len)
+    small = small + small[:len(large) - len(small) - 1]
+    reads = [item for pair in zip(large, small) for item in pair] + large[len(small):]
     accesses = [Access("write", row, word, checkerboard(row, word)) for row, word in everywhere]
-    accesses += [Access("read", row, word) for row, word in everywhere]
-    accesses += [Access("write", row, word, 0b1111 ^ checkerboard(row, word)) for row, word in far]
-    accesses += [Access("read", row, word) for row, word in far]
+    accesses += [Access("write", row, word, final[row, word]) for row, word in far]
+    accesses += [Access("read", row, word) for row, word in reads]
     return [dataclasses.replace(item, late=index % 3 == 2) for index, item in enumerate(accesses)]
 
 

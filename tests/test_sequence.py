@@ -30,14 +30,21 @@ def test_function_changes_pins_late_between_opposite_writes():
 
 
 def test_pattern_covers_every_word_then_the_far_row_and_column():
+    accesses = sequence.pattern_accesses()
+    writes = [item for item in accesses if item.kind == "write"]
+    assert len(writes) == 64 + 19
+    assert {(item.row, item.word) for item in writes[:64]} == {(row, word) for row in range(16) for word in range(4)}
+    assert all(item.data == sequence.checkerboard(item.row, item.word) for item in writes[:64])
+    far = {(item.row, item.word) for item in writes[64:]}
+    assert far == {(15, word) for word in range(4)} | {(row, 3) for row in range(16)}
+    assert all(item.data == 0b1111 ^ sequence.checkerboard(item.row, item.word) for item in writes[64:])
     reads = sequence.expected_reads("pattern")
-    assert len(reads) == 64 + 19
-    assert {(read.row, read.word) for read in reads[:64]} == {(row, word) for row in range(16) for word in range(4)}
-    for read in reads[:64]:
-        assert read.expected == sequence.checkerboard(read.row, read.word)
-    for read in reads[64:]:
-        assert read.row == 15 or read.word == 3
-        assert read.expected == 0b1111 ^ sequence.checkerboard(read.row, read.word)
+    assert all(accesses.index(item) > accesses.index(writes[-1]) for item in accesses if item.kind == "read")
+    assert {(read.row, read.word) for read in reads} == {(row, word) for row in range(16) for word in range(4)}
+    assert len(reads) == 65
+    for read in reads:
+        flip = 0b1111 if (read.row, read.word) in far else 0
+        assert read.expected == sequence.checkerboard(read.row, read.word) ^ flip
 
 
 def test_cells_start_opposite_to_their_first_write():
