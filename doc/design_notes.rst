@@ -51,6 +51,16 @@ its fix. Figures name the run that showed them.
     ss, so the next SAE fired early. The replica precharge is 3 um and its
     ground driver releases through a 2 um PMOS.
 
+3.3 Half-selected bitlines after the supply mend
+    Once the array had its supply (Section 5.13), stored ones sat at the
+    full supply and the half-selected read bitlines moved 10.35 mV at fs,
+    0.75 V (``signoff sim`` of the halfselect bench, limit 10 mV), against
+    9.1 mV before. In a copy of that deck with the bitlines saved, each
+    bitline peaked 10.5 mV above the supply 2 ns after a rising edge, and
+    only the 1 um precharge PMOS held it. A 2 um precharge PMOS gave 4.9 mV
+    in the same deck (ngspice on the deck that ``signoff sim`` wrote, fs,
+    0.75 V). The cause of the overshoot was not traced further.
+
 4. Sense latch and read mux
 ===========================
 
@@ -196,6 +206,27 @@ its fix. Figures name the run that showed them.
     (5,834 to 7,643 iterations), so the stops come from the XSPICE devices.
     Their cause is not found, and the benches keep ``trtol`` 1.
 
+    Later runs, after the array's supply was mended (Section 5.13), on the
+    21-cycle copy of the function deck that ``signoff sim`` wrote (ngspice
+    alone, outside CI, seven runs on the machine): ``trtol`` 1 took 13,063
+    iterations at tt and 13,180 at sf, and finished at both. With
+    ``xtrtol=7`` and a 2 ns maximum step, tt and ff finished (7,590 and
+    9,218) and sf stopped at 1,610.11 ns, as it did before the mend, so the
+    floating supply was not the cause. All nodes were saved up to that
+    stop: the last accepted step was 1.95 ns long, and in it the input
+    latches opened after the falling edge, their outputs jumping from 0 to
+    0.43 V in one step while GB still fell slowly (0.42 V to 0.03 V over
+    3 ns at sf). The step after it failed to converge down to 2.5e-21 s.
+    The same saved run shows the reopen delay CLKD, made by 1.5 um long
+    devices, coupled to 0.73 V on the CLKB edge, 0.18 V above the supply,
+    and the input latches' internal nodes coupled 0.1 V above it. With a
+    1 ns maximum step and ``xtrtol=7`` the copy finished at tt, ff and sf
+    (9,335, 10,119 and 9,411 iterations, 29% fewer than ``trtol`` 1), and
+    ``xtrtol=3`` with 2 ns stopped at tt. A whole pattern run at tt,
+    0.55 V with ``xtrtol=7`` and 2 ns stopped at 6.81 us. The benches keep
+    ``trtol`` 1; the slow reopen delay and GB edge are the circuit's part
+    of the cause and are left to the sense-path and cost work that follows.
+
 5.10 Stiff pin nodes
     Without XSPICE and at ``trtol`` 7, the function run stopped with
     'timestep too small' at node ``a0``. Each pin node was 2 kOhm into two
@@ -213,7 +244,7 @@ its fix. Figures name the run that showed them.
     1e-4 and only the function and pattern decks, whose reads swing the
     latch input by far more than its offset, set 1e-3.
 
-5.12 Pattern reads all 0000 at tt (open)
+5.12 Pattern reads all 0000 at tt
     One pattern run at tt, 0.55 V was made outside CI (``signoff sim`` on a
     copy of the configuration with the pattern bench's limit raised to 150
     minutes, before VREF carried its wire load). Calibration ended in 8
@@ -223,6 +254,36 @@ its fix. Figures name the run that showed them.
     calibration, reads correctly at the same corner, and so does a copy of
     it with 50 idle cycles before the first access (0 bit errors, ngspice
     on the deck that ``signoff sim`` wrote), so a slow drift after
-    calibration is not the cause. The cause is not found.
-    The run took 94 minutes with about nine other runs on the machine, at
-    142,312 Newton iterations (786 per cycle).
+    calibration is not the cause. The run took 94 minutes with about nine
+    other runs on the machine, at 142,312 Newton iterations (786 per cycle).
+    The cause was the array's missing supply (Section 5.13): a written 1
+    sagged from 0.53 V to 0.25 V over the 64 writes, below the read port's
+    threshold.
+
+5.13 The array without a supply
+    A pattern run at tt, 0.55 V cut after 85 cycles, with cell nodes saved
+    (ngspice on the deck that ``signoff sim`` wrote, outside CI), showed a
+    cell written to 1 at 0.53 V, then 0.50 V 5 cycles later and 0.25 V
+    after 68 cycles. At ff, 0.75 V every high cell node of the array fell
+    together from 0.75 V to 0.59 V in the first 1.5 us of a function copy.
+    One cell, and the array alone on ideal sources, held 0.75 V. ngspice's
+    expanded listing showed why: all 512 pull-ups of the array sat on a
+    node ``xdut.xcore.{vdd}`` instead of the supply. ngspice 45 reads a port
+    name that stands after about the hundredth port of a ``.subckt`` line
+    and matches a parameter as that parameter, and VDD was the 195th port of
+    ``sirten_array`` while every bench has the parameter ``vdd`` (a
+    scratch deck with 90 ports kept the node, one with 100 ports lost it).
+    The array was powered only through the charge that the initial
+    operating point left on that node, in every core and macro bench. The
+    supplies are now the array's first two ports, and
+    ``tests/test_netlist.py`` expands the core in ngspice and checks that
+    every pull-up sits on ``vdd``; it failed on the old netlist. Every
+    figure of a core or macro bench made before this fix is void. After it,
+    the function run at tt met function_tt with 0 bit errors, calibration
+    in 8 cycles and 729 Newton iterations per cycle (``signoff sim``), and
+    one pattern run at tt, 0.55 V with the shortened sequence (163 cycles:
+    the checkerboard, its inverse on the far row and word column, then 65
+    alternating reads) read 0 of 260 bits wrong, with calibration in 8
+    cycles, at 512 iterations per cycle in 42 minutes (ngspice on the deck
+    that ``signoff sim`` wrote, ``xtrtol=7``, 1 ns maximum step, 1 um
+    precharge, eight runs on the machine).
