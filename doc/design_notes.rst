@@ -281,9 +281,11 @@ its fix. Figures name the run that showed them.
     figure of a core or macro bench made before this fix is void. After it,
     the function run at tt met function_tt with 0 bit errors, calibration
     in 8 cycles and 729 Newton iterations per cycle (``signoff sim``), and
-    one pattern run at tt, 0.55 V with the shortened sequence (163 cycles:
+    a pattern run at tt, 0.55 V with the shortened sequence (163 cycles:
     the checkerboard, its inverse on the far row and word column, then 65
-    alternating reads) read 0 of 260 bits wrong, with calibration in 8
-    cycles, at 512 iterations per cycle in 42 minutes (ngspice on the deck
-    that ``signoff sim`` wrote, ``xtrtol=7``, 1 ns maximum step, 1 um
-    precharge, eight runs on the machine).
+    alternating reads) read 0 of 260 bits wrong with calibration in 8
+    cycles, at 804 iterations per cycle in 65.5 minutes (``signoff sim`` on
+    a copy of the configuration with the bench's limit raised to 150
+    minutes, 1 um precharge, eight to ten runs on the machine). A copy of
+    its deck with ``xtrtol=7`` and a 1 ns maximum step also read 0 bits
+    wrong, at 512 iterations per cycle in 42 minutes.

@@ -136,8 +136,9 @@ in the following table.
      - ``quit`` in every control block, KLU, the default ``reltol`` in the
        whole-macro benches only, pin wire loads. The pattern budget is not met, since ``trtol`` above 1
        stops runs with the controller (design notes, Section 5.9).
-     - ``function`` prints ``newton_per_cycle`` (735 at tt); the pattern
-       rows stay in ``signoff/pending``.
+     - ``function`` prints ``newton_per_cycle`` (731.5 at tt in the
+       clean-clone CI run of commit 6f83258); the pattern rows stay in
+       ``signoff/pending``.
    * - DR14
      - Row-major pattern reads repeat the expected word at 15 row
        boundaries, so a latch that keeps its old decision passes there.
