@@ -55,8 +55,8 @@ its fix. Figures name the run that showed them.
     Once the array had its supply (Section 5.13), stored ones sat at the
     full supply and the half-selected read bitlines moved 10.35 mV at fs,
     0.75 V (``signoff sim`` of the halfselect bench, limit 10 mV), against
-    9.1 mV before. In a copy of that deck with the bitlines saved, each
-    bitline peaked 10.5 mV above the supply 2 ns after a rising edge, and
+    9.1 mV before. In a copy of that deck with eight bitlines saved, each
+    of them peaked 10.5 mV above the supply 2 ns after a rising edge, and
     only the 1 um precharge PMOS held it. A 2 um precharge PMOS gave 4.9 mV
     in the same deck (ngspice on the deck that ``signoff sim`` wrote, fs,
     0.75 V). The cause of the overshoot was not traced further.
