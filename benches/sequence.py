@@ -88,13 +88,14 @@ def function_accesses():
     return writes + reads
 
 
-def alternating(words):
-    """Orders (row, word) pairs so that consecutive checkerboard values differ.
+def alternating(words, value=checkerboard):
+    """Orders (row, word) pairs so that consecutive values differ.
 
-    A latch that keeps its last decision then fails on every read.
+    The value is the checkerboard's unless another is given. A latch that
+    keeps its last decision then fails on every read.
     """
-    odd = [item for item in words if sum(item) % 2]
-    even = [item for item in words if not sum(item) % 2]
+    odd = [item for item in words if value(*item)]
+    even = [item for item in words if not value(*item)]
     if abs(len(odd) - len(even)) > 1:
         raise ValueError("the words cannot alternate")
     first, second = (odd, even) if len(odd) > len(even) else (even, odd)
@@ -119,8 +120,7 @@ def pattern_accesses():
     ones = [item for item in everywhere if final[item]]
     zeros = [item for item in everywhere if not final[item]]
     small, large = sorted([ones, zeros], key=len)
-    small = small + small[:len(large) - len(small) - 1]
-    reads = [item for pair in zip(large, small) for item in pair] + large[len(small):]
+    reads = alternating(everywhere + small[:len(large) - len(small) - 1], lambda row, word: final[row, word])
     accesses = [Access("write", row, word, checkerboard(row, word)) for row, word in everywhere]
     accesses += [Access("write", row, word, final[row, word]) for row, word in far]
     accesses += [Access("read", row, word) for row, word in reads]
