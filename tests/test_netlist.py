@@ -15,6 +15,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["sirten_bitcell", "sirten_precharge", "sirten_writedrv", "sirten_readmux",
           "sirten_latch", "sirten_rowdrv", "sirten_predec", "sirten_ctrl"]
@@ -43,13 +45,17 @@ def expand(folder):
     return run.stdout
 
 
-def test_every_cell_pull_up_sits_on_the_supply(tmp_path):
-    listing = expand(tmp_path)
+@pytest.fixture(scope="module")
+def listing(tmp_path_factory):
+    """One expansion, about 10 s of ngspice, shared by the tests below."""
+    return expand(tmp_path_factory.mktemp("netlist"))
+
+
+def test_every_cell_pull_up_sits_on_the_supply(listing):
     pull_ups = re.findall(r"^\s*\d+ : n\.xdut\.xarray\.xr\d+c\d+\.xpu_qb?\.\S+ (\S+) (\S+) (\S+) (\S+) ", listing, re.M)
     assert len(pull_ups) == 2 * 256
     assert all(source == bulk == "vdd" for _, _, source, bulk in pull_ups)
 
 
-def test_no_node_takes_a_parameter_name(tmp_path):
-    listing = expand(tmp_path)
+def test_no_node_takes_a_parameter_name(listing):
     assert "{" not in "".join(line for line in listing.splitlines() if re.match(r"^\s*\d+ : [nrcvx]", line))
