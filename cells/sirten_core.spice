@@ -20,29 +20,29 @@ Xctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
 + VDD VSS sirten_ctrl
 
 Xpredec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLK
-+ P0W0 P0W1 P0W2 P0W3 P0R0 P0R1 P0R2 P0R3 P1S0 P1S1 P1S2 P1S3
++ P0WB0 P0WB1 P0WB2 P0WB3 P0RB0 P0RB1 P0RB2 P0RB3 P1SB0 P1SB1 P1SB2 P1SB3
 + WCOL0 WCOL1 WCOL2 WCOL3 WSE0 WSE1 WSE2 WSE3 RSEL0 RSEL1 RSEL2 RSEL3
 + VDD VSS sirten_predec
 
 * ----------------------------------------------------------------------------
 * Row drivers
 * ----------------------------------------------------------------------------
-Xrow0  P0W0 P0R0 P1S0 WSE0 WSE1 WSE2 WSE3 WWL0 RWL0 RWLM0 RWLM1 RWLM2 RWLM3 VDD VSS sirten_rowdrv
-Xrow1  P0W1 P0R1 P1S0 WSE0 WSE1 WSE2 WSE3 WWL1 RWL1 RWLM4 RWLM5 RWLM6 RWLM7 VDD VSS sirten_rowdrv
-Xrow2  P0W2 P0R2 P1S0 WSE0 WSE1 WSE2 WSE3 WWL2 RWL2 RWLM8 RWLM9 RWLM10 RWLM11 VDD VSS sirten_rowdrv
-Xrow3  P0W3 P0R3 P1S0 WSE0 WSE1 WSE2 WSE3 WWL3 RWL3 RWLM12 RWLM13 RWLM14 RWLM15 VDD VSS sirten_rowdrv
-Xrow4  P0W0 P0R0 P1S1 WSE0 WSE1 WSE2 WSE3 WWL4 RWL4 RWLM16 RWLM17 RWLM18 RWLM19 VDD VSS sirten_rowdrv
-Xrow5  P0W1 P0R1 P1S1 WSE0 WSE1 WSE2 WSE3 WWL5 RWL5 RWLM20 RWLM21 RWLM22 RWLM23 VDD VSS sirten_rowdrv
-Xrow6  P0W2 P0R2 P1S1 WSE0 WSE1 WSE2 WSE3 WWL6 RWL6 RWLM24 RWLM25 RWLM26 RWLM27 VDD VSS sirten_rowdrv
-Xrow7  P0W3 P0R3 P1S1 WSE0 WSE1 WSE2 WSE3 WWL7 RWL7 RWLM28 RWLM29 RWLM30 RWLM31 VDD VSS sirten_rowdrv
-Xrow8  P0W0 P0R0 P1S2 WSE0 WSE1 WSE2 WSE3 WWL8 RWL8 RWLM32 RWLM33 RWLM34 RWLM35 VDD VSS sirten_rowdrv
-Xrow9  P0W1 P0R1 P1S2 WSE0 WSE1 WSE2 WSE3 WWL9 RWL9 RWLM36 RWLM37 RWLM38 RWLM39 VDD VSS sirten_rowdrv
-Xrow10 P0W2 P0R2 P1S2 WSE0 WSE1 WSE2 WSE3 WWL10 RWL10 RWLM40 RWLM41 RWLM42 RWLM43 VDD VSS sirten_rowdrv
-Xrow11 P0W3 P0R3 P1S2 WSE0 WSE1 WSE2 WSE3 WWL11 RWL11 RWLM44 RWLM45 RWLM46 RWLM47 VDD VSS sirten_rowdrv
-Xrow12 P0W0 P0R0 P1S3 WSE0 WSE1 WSE2 WSE3 WWL12 RWL12 RWLM48 RWLM49 RWLM50 RWLM51 VDD VSS sirten_rowdrv
-Xrow13 P0W1 P0R1 P1S3 WSE0 WSE1 WSE2 WSE3 WWL13 RWL13 RWLM52 RWLM53 RWLM54 RWLM55 VDD VSS sirten_rowdrv
-Xrow14 P0W2 P0R2 P1S3 WSE0 WSE1 WSE2 WSE3 WWL14 RWL14 RWLM56 RWLM57 RWLM58 RWLM59 VDD VSS sirten_rowdrv
-Xrow15 P0W3 P0R3 P1S3 WSE0 WSE1 WSE2 WSE3 WWL15 RWL15 RWLM60 RWLM61 RWLM62 RWLM63 VDD VSS sirten_rowdrv
+Xrow0  P0WB0 P0RB0 P1SB0 WSE0 WSE1 WSE2 WSE3 WWL0 RWL0 RWLM0 RWLM1 RWLM2 RWLM3 VDD VSS sirten_rowdrv
+Xrow1  P0WB1 P0RB1 P1SB0 WSE0 WSE1 WSE2 WSE3 WWL1 RWL1 RWLM4 RWLM5 RWLM6 RWLM7 VDD VSS sirten_rowdrv
+Xrow2  P0WB2 P0RB2 P1SB0 WSE0 WSE1 WSE2 WSE3 WWL2 RWL2 RWLM8 RWLM9 RWLM10 RWLM11 VDD VSS sirten_rowdrv
+Xrow3  P0WB3 P0RB3 P1SB0 WSE0 WSE1 WSE2 WSE3 WWL3 RWL3 RWLM12 RWLM13 RWLM14 RWLM15 VDD VSS sirten_rowdrv
+Xrow4  P0WB0 P0RB0 P1SB1 WSE0 WSE1 WSE2 WSE3 WWL4 RWL4 RWLM16 RWLM17 RWLM18 RWLM19 VDD VSS sirten_rowdrv
+Xrow5  P0WB1 P0RB1 P1SB1 WSE0 WSE1 WSE2 WSE3 WWL5 RWL5 RWLM20 RWLM21 RWLM22 RWLM23 VDD VSS sirten_rowdrv
+Xrow6  P0WB2 P0RB2 P1SB1 WSE0 WSE1 WSE2 WSE3 WWL6 RWL6 RWLM24 RWLM25 RWLM26 RWLM27 VDD VSS sirten_rowdrv
+Xrow7  P0WB3 P0RB3 P1SB1 WSE0 WSE1 WSE2 WSE3 WWL7 RWL7 RWLM28 RWLM29 RWLM30 RWLM31 VDD VSS sirten_rowdrv
+Xrow8  P0WB0 P0RB0 P1SB2 WSE0 WSE1 WSE2 WSE3 WWL8 RWL8 RWLM32 RWLM33 RWLM34 RWLM35 VDD VSS sirten_rowdrv
+Xrow9  P0WB1 P0RB1 P1SB2 WSE0 WSE1 WSE2 WSE3 WWL9 RWL9 RWLM36 RWLM37 RWLM38 RWLM39 VDD VSS sirten_rowdrv
+Xrow10 P0WB2 P0RB2 P1SB2 WSE0 WSE1 WSE2 WSE3 WWL10 RWL10 RWLM40 RWLM41 RWLM42 RWLM43 VDD VSS sirten_rowdrv
+Xrow11 P0WB3 P0RB3 P1SB2 WSE0 WSE1 WSE2 WSE3 WWL11 RWL11 RWLM44 RWLM45 RWLM46 RWLM47 VDD VSS sirten_rowdrv
+Xrow12 P0WB0 P0RB0 P1SB3 WSE0 WSE1 WSE2 WSE3 WWL12 RWL12 RWLM48 RWLM49 RWLM50 RWLM51 VDD VSS sirten_rowdrv
+Xrow13 P0WB1 P0RB1 P1SB3 WSE0 WSE1 WSE2 WSE3 WWL13 RWL13 RWLM52 RWLM53 RWLM54 RWLM55 VDD VSS sirten_rowdrv
+Xrow14 P0WB2 P0RB2 P1SB3 WSE0 WSE1 WSE2 WSE3 WWL14 RWL14 RWLM56 RWLM57 RWLM58 RWLM59 VDD VSS sirten_rowdrv
+Xrow15 P0WB3 P0RB3 P1SB3 WSE0 WSE1 WSE2 WSE3 WWL15 RWL15 RWLM60 RWLM61 RWLM62 RWLM63 VDD VSS sirten_rowdrv
 
 * ----------------------------------------------------------------------------
 * Array
@@ -132,18 +132,18 @@ Cw_wblb0 WBLBD0 VSS 6f
 Cw_wblb1 WBLBD1 VSS 6f
 Cw_wblb2 WBLBD2 VSS 6f
 Cw_wblb3 WBLBD3 VSS 6f
-Cw_p0w0  P0W0  VSS 6f
-Cw_p0w1  P0W1  VSS 6f
-Cw_p0w2  P0W2  VSS 6f
-Cw_p0w3  P0W3  VSS 6f
-Cw_p0r0  P0R0  VSS 6f
-Cw_p0r1  P0R1  VSS 6f
-Cw_p0r2  P0R2  VSS 6f
-Cw_p0r3  P0R3  VSS 6f
-Cw_p1s0  P1S0  VSS 6f
-Cw_p1s1  P1S1  VSS 6f
-Cw_p1s2  P1S2  VSS 6f
-Cw_p1s3  P1S3  VSS 6f
+Cw_p0w0  P0WB0 VSS 6f
+Cw_p0w1  P0WB1 VSS 6f
+Cw_p0w2  P0WB2 VSS 6f
+Cw_p0w3  P0WB3 VSS 6f
+Cw_p0r0  P0RB0 VSS 6f
+Cw_p0r1  P0RB1 VSS 6f
+Cw_p0r2  P0RB2 VSS 6f
+Cw_p0r3  P0RB3 VSS 6f
+Cw_p1s0  P1SB0 VSS 6f
+Cw_p1s1  P1SB1 VSS 6f
+Cw_p1s2  P1SB2 VSS 6f
+Cw_p1s3  P1SB3 VSS 6f
 Cw_rsel0 RSEL0 VSS 6f
 Cw_rsel1 RSEL1 VSS 6f
 Cw_rsel2 RSEL2 VSS 6f

@@ -4,9 +4,11 @@
 * Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
 * Row lines are static (latched address and strobe). Only WCOL and the read
 * word enables WSE carry the clock, so RWLM falls three gates after CLK.
+* The row predecodes leave active low, so each row slice needs only a NOR2
+* per line (design notes, Section 5.14).
 
 .subckt sirten_predec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLK
-+ P0W0 P0W1 P0W2 P0W3 P0R0 P0R1 P0R2 P0R3 P1S0 P1S1 P1S2 P1S3
++ P0WB0 P0WB1 P0WB2 P0WB3 P0RB0 P0RB1 P0RB2 P0RB3 P1SB0 P1SB1 P1SB2 P1SB3
 + WCOL0 WCOL1 WCOL2 WCOL3 WSE0 WSE1 WSE2 WSE3 RSEL0 RSEL1 RSEL2 RSEL3
 + VDD VSS
 
@@ -26,114 +28,96 @@ XNI4 S0B  WSL0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XPI5 S1B  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNI5 S1B  WSL1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
-* ----------------------------------------------------------------------------
-* A1:A0 with the write strobe, P0W = AND3(a1, a0, WEL)
-* ----------------------------------------------------------------------------
-XP1W0 xw0  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2W0 xw0  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3W0 xw0  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1W0 xw0  A1B  yw0a VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ three-high stack
-XN2W0 yw0a A0B  yw0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3W0 yw0b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4W0 P0W0 xw0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u  $ four row drivers
-XN4W0 P0W0 xw0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-
-XP1W1 xw1  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2W1 xw1  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3W1 xw1  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1W1 xw1  A1B  yw1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2W1 yw1a AL0  yw1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3W1 yw1b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4W1 P0W1 xw1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4W1 P0W1 xw1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-
-XP1W2 xw2  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2W2 xw2  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3W2 xw2  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1W2 xw2  AL1  yw2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2W2 yw2a A0B  yw2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3W2 yw2b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4W2 P0W2 xw2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4W2 P0W2 xw2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-
-XP1W3 xw3  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2W3 xw3  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3W3 xw3  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1W3 xw3  AL1  yw3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2W3 yw3a AL0  yw3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3W3 yw3b WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4W3 P0W3 xw3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4W3 P0W3 xw3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+* strobe complements for the word selects
+XPI6 WELB WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ drives four NOR2 inputs
+XNI6 WELB WEL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI7 RELB REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ drives four NOR2 inputs
+XNI7 RELB REL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 * ----------------------------------------------------------------------------
-* A1:A0 with the read strobe, P0R = AND3(a1, a0, REL)
+* A1:A0 with the write strobe, P0WB = NAND3(a1, a0, WEL), active low
 * ----------------------------------------------------------------------------
-XP1R0 xr0  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2R0 xr0  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3R0 xr0  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1R0 xr0  A1B  yr0a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2R0 yr0a A0B  yr0b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3R0 yr0b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4R0 P0R0 xr0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4R0 P0R0 xr0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1W0 P0WB0 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u   $ four row NOR2 inputs, static
+XP2W0 P0WB0 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3W0 P0WB0 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1W0 P0WB0 A1B  yw0a VSS  sg13_lv_nmos w=1.2u  l=0.13u   $ three-high stack, settles in the low phase
+XN2W0 yw0a A0B  yw0b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3W0 yw0b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1R1 xr1  A1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2R1 xr1  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3R1 xr1  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1R1 xr1  A1B  yr1a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2R1 yr1a AL0  yr1b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3R1 yr1b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4R1 P0R1 xr1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4R1 P0R1 xr1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1W1 P0WB1 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2W1 P0WB1 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3W1 P0WB1 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1W1 P0WB1 A1B  yw1a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2W1 yw1a AL0  yw1b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3W1 yw1b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1R2 xr2  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2R2 xr2  A0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3R2 xr2  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1R2 xr2  AL1  yr2a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2R2 yr2a A0B  yr2b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3R2 yr2b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4R2 P0R2 xr2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4R2 P0R2 xr2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1W2 P0WB2 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2W2 P0WB2 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3W2 P0WB2 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1W2 P0WB2 AL1  yw2a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2W2 yw2a A0B  yw2b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3W2 yw2b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1R3 xr3  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2R3 xr3  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3R3 xr3  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1R3 xr3  AL1  yr3a VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2R3 yr3a AL0  yr3b VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3R3 yr3b REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4R3 P0R3 xr3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN4R3 P0R3 xr3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1W3 P0WB3 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2W3 P0WB3 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3W3 P0WB3 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1W3 P0WB3 AL1  yw3a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2W3 yw3a AL0  yw3b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3W3 yw3b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
 * ----------------------------------------------------------------------------
-* A3:A2, P1S = AND2(a3, a2)
+* A1:A0 with the read strobe, P0RB = NAND3(a1, a0, REL), active low
 * ----------------------------------------------------------------------------
-XP1S0 xs0  A3B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2S0 xs0  A2B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1S0 xs0  A3B  ys0  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2S0 ys0  A2B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XP3S0 P1S0 xs0  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u  $ eight row gates
-XN3S0 P1S0 xs0  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1R0 P0RB0 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2R0 P0RB0 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3R0 P0RB0 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1R0 P0RB0 A1B  yr0a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2R0 yr0a A0B  yr0b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3R0 yr0b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1S1 xs1  A3B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2S1 xs1  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1S1 xs1  A3B  ys1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2S1 ys1  AL2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XP3S1 P1S1 xs1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN3S1 P1S1 xs1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1R1 P0RB1 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2R1 P0RB1 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3R1 P0RB1 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1R1 P0RB1 A1B  yr1a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2R1 yr1a AL0  yr1b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3R1 yr1b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1S2 xs2  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2S2 xs2  A2B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1S2 xs2  AL3  ys2  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2S2 ys2  A2B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XP3S2 P1S2 xs2  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN3S2 P1S2 xs2  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1R2 P0RB2 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2R2 P0RB2 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3R2 P0RB2 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1R2 P0RB2 AL1  yr2a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2R2 yr2a A0B  yr2b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3R2 yr2b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-XP1S3 xs3  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2S3 xs3  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1S3 xs3  AL3  ys3  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XP3S3 P1S3 xs3  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN3S3 P1S3 xs3  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP1R3 P0RB3 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP2R3 P0RB3 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XP3R3 P0RB3 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
+XN1R3 P0RB3 AL1  yr3a VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN2R3 yr3a AL0  yr3b VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XN3R3 yr3b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+
+* ----------------------------------------------------------------------------
+* A3:A2, P1SB = NAND2(a3, a2), active low
+* ----------------------------------------------------------------------------
+XP1S0 P1SB0 A3B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ sixteen row NOR2 inputs, static
+XP2S0 P1SB0 A2B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1S0 P1SB0 A3B  ys0  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN2S0 ys0  A2B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XP1S1 P1SB1 A3B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2S1 P1SB1 AL2  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1S1 P1SB1 A3B  ys1  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN2S1 ys1  AL2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XP1S2 P1SB2 AL3  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2S2 P1SB2 A2B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1S2 P1SB2 AL3  ys2  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN2S2 ys2  A2B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+
+XP1S3 P1SB3 AL3  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2S3 P1SB3 AL2  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1S3 P1SB3 AL3  ys3  VSS  sg13_lv_nmos w=2u    l=0.13u
+XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 * ----------------------------------------------------------------------------
 * Word decode, WDB = NAND2(s1, s0)
@@ -187,30 +171,22 @@ XN2M3 RSEL3 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 * ----------------------------------------------------------------------------
 * The word and strobe are combined ahead of the clock edge, so only a NAND2
 * with CLK at the top of its stack and one inverter lie in the clock path.
-* WCOL: high phase of a write
-XP1C0 cb0  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C0 cb0  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C0 cb0  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C0 cb0  S1B  c0a  VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ static, off the clock path
-XN2C0 c0a  S0B  c0b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C0 c0b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C0 cs0  cb0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4C0 cs0  cb0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* WCOL: high phase of a write. cs = NOR2(WDB, WELB) = word AND WEL
+XP1C0 pc0   WDB0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ static, off the clock path
+XP2C0 cs0   WELB pc0  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1C0 cs0   WDB0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2C0 cs0   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5C0 cg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6C0 cg0  cs0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5C0 cg0  CLK  c0c  VSS  sg13_lv_nmos w=2u    l=0.13u
 XN6C0 c0c  cs0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7C0 WCOL0 cg0  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u  $ 32 column gates and wire
+XP7C0 WCOL0 cg0  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ 32 column gates and wire
 XN7C0 WCOL0 cg0  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C1 cb1  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C1 cb1  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C1 cb1  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C1 cb1  S1B  c1a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C1 c1a  WSL0 c1b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C1 c1b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C1 cs1  cb1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4C1 cs1  cb1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1C1 pc1   WDB1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2C1 cs1   WELB pc1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1C1 cs1   WDB1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2C1 cs1   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5C1 cg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6C1 cg1  cs1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5C1 cg1  CLK  c1c  VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -218,14 +194,10 @@ XN6C1 c1c  cs1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XP7C1 WCOL1 cg1  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
 XN7C1 WCOL1 cg1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C2 cb2  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C2 cb2  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C2 cb2  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C2 cb2  WSL1 c2a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C2 c2a  S0B  c2b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C2 c2b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C2 cs2  cb2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4C2 cs2  cb2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1C2 pc2   WDB2 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2C2 cs2   WELB pc2  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1C2 cs2   WDB2 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2C2 cs2   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5C2 cg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6C2 cg2  cs2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5C2 cg2  CLK  c2c  VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -233,14 +205,10 @@ XN6C2 c2c  cs2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XP7C2 WCOL2 cg2  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
 XN7C2 WCOL2 cg2  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1C3 cb3  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2C3 cb3  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3C3 cb3  WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1C3 cb3  WSL1 c3a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2C3 c3a  WSL0 c3b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3C3 c3b  WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4C3 cs3  cb3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4C3 cs3  cb3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1C3 pc3   WDB3 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2C3 cs3   WELB pc3  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1C3 cs3   WDB3 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2C3 cs3   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5C3 cg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6C3 cg3  cs3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5C3 cg3  CLK  c3c  VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -249,30 +217,22 @@ XP7C3 WCOL3 cg3  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
 XN7C3 WCOL3 cg3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * WSE: high phase of a read. WSE is also the word's PCH_B, so only its four
-* RBLs float.
-XP1E0 eb0  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E0 eb0  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E0 eb0  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E0 eb0  S1B  e0a  VSS  sg13_lv_nmos w=0.6u  l=0.13u  $ static, off the clock path
-XN2E0 e0a  S0B  e0b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E0 e0b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E0 es0  eb0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4E0 es0  eb0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* RBLs float. es = NOR2(WDB, RELB) = word AND REL
+XP1E0 pe0   WDB0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ static, off the clock path
+XP2E0 es0   RELB pe0  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1E0 es0   WDB0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2E0 es0   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5E0 eg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6E0 eg0  es0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5E0 eg0  CLK  e0c  VSS  sg13_lv_nmos w=2u    l=0.13u
 XN6E0 e0c  es0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7E0 WSE0 eg0  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u  $ 16 RWLM gates, 4 precharge gates, wire
+XP7E0 WSE0 eg0  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u   $ 16 RWLM gates, 4 precharge gates, wire
 XN7E0 WSE0 eg0  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E1 eb1  S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E1 eb1  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E1 eb1  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E1 eb1  S1B  e1a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E1 e1a  WSL0 e1b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E1 e1b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E1 es1  eb1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4E1 es1  eb1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1E1 pe1   WDB1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2E1 es1   RELB pe1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1E1 es1   WDB1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2E1 es1   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5E1 eg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6E1 eg1  es1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5E1 eg1  CLK  e1c  VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -280,14 +240,10 @@ XN6E1 e1c  es1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XP7E1 WSE1 eg1  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
 XN7E1 WSE1 eg1  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E2 eb2  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E2 eb2  S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E2 eb2  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E2 eb2  WSL1 e2a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E2 e2a  S0B  e2b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E2 e2b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E2 es2  eb2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4E2 es2  eb2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1E2 pe2   WDB2 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2E2 es2   RELB pe2  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1E2 es2   WDB2 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2E2 es2   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5E2 eg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6E2 eg2  es2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5E2 eg2  CLK  e2c  VSS  sg13_lv_nmos w=2u    l=0.13u
@@ -295,14 +251,10 @@ XN6E2 e2c  es2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XP7E2 WSE2 eg2  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
 XN7E2 WSE2 eg2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1E3 eb3  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2E3 eb3  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP3E3 eb3  REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1E3 eb3  WSL1 e3a  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN2E3 e3a  WSL0 e3b  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XN3E3 e3b  REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XP4E3 es3  eb3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN4E3 es3  eb3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XP1E3 pe3   WDB3 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2E3 es3   RELB pe3  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1E3 es3   WDB3 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XN2E3 es3   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XP5E3 eg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XP6E3 eg3  es3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
 XN5E3 eg3  CLK  e3c  VSS  sg13_lv_nmos w=2u    l=0.13u

@@ -4,29 +4,27 @@
 * Junction areas come from the kit's MOS subcircuit (w and ng), so no as/ad.
 * WWL and RWL follow the latched address and strobe, not the clock. A write
 * needs WCOL too and a read needs its RWLM low, and both of those are clocked.
+* The predecodes arrive active low (NAND outputs of sirten_predec), so each
+* line is one NOR2 (design notes, Section 5.14).
 
-.subckt sirten_rowdrv P0W P0R P1S WSE0 WSE1 WSE2 WSE3
+.subckt sirten_rowdrv P0WB P0RB P1SB WSE0 WSE1 WSE2 WSE3
 + WWL RWL RWLM0 RWLM1 RWLM2 RWLM3 VDD VSS
 
 * ----------------------------------------------------------------------------
-* Write word line
+* Write word line, WWL = NOR2(P0WB, P1SB)
 * ----------------------------------------------------------------------------
-XPW1 wwlb P0W  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPW2 wwlb P1S  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNW1 wwlb P0W  nw   VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XNW2 nw   P1S  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPW3 WWL  wwlb VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u   $ 32 row pass gates and wire
-XNW3 WWL  wwlb VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ two-high stack, 32 row pass gates and wire in the 50 ns low phase
+XPW2 WWL  P1SB pw   VDD  sg13_lv_pmos w=3u    l=0.13u
+XNW1 WWL  P0WB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
+XNW2 WWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
 
 * ----------------------------------------------------------------------------
-* Read word line
+* Read word line, RWL = NOR2(P0RB, P1SB)
 * ----------------------------------------------------------------------------
-XPR1 rwlb P0R  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPR2 rwlb P1S  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNR1 rwlb P0R  nr   VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XNR2 nr   P1S  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPR3 RWL  rwlb VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u   $ 16 read gates, four RWLM gates, wire
-XNR3 RWL  rwlb VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XPR1 pr   P0RB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ two-high stack, 16 read gates, four RWLM gates and wire
+XPR2 RWL  P1SB pr   VDD  sg13_lv_pmos w=3u    l=0.13u
+XNR1 RWL  P0RB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
+XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Word grounds, RWLM = NAND(RWL, WSE)

@@ -289,3 +289,133 @@ its fix. Figures name the run that showed them.
     minutes, 1 um precharge, eight to ten runs on the machine). A copy of
     its deck with ``xtrtol=7`` and a 1 ns maximum step also read 0 bits
     wrong, at 512 iterations per cycle in 42 minutes.
+
+5.14 Periphery cut
+    The plan (Section 5) asks for the periphery's devices and switching to
+    be cut before a pattern run is allowed past 30 minutes. The row
+    predecodes of ``sirten_predec`` now leave active low: P0WB and P0RB are
+    NAND3 of the two low address bits and the latched strobe, and P1SB is a
+    NAND2 of the two high bits, each without an output inverter. Each row
+    slice of ``sirten_rowdrv`` then makes WWL and RWL with one NOR2 apiece
+    (3 um PMOS in a two-high stack, 0.8 um NMOS), instead of a NAND2 and an
+    inverter. The plan names NAND-based word line drivers; a NOR2 of active
+    low predecodes is the same logic with one stage fewer on the static
+    row path. The word selects became NOR2 of the word decode and the
+    inverted strobes. The predecoders fell from 244 to 192 transistors and
+    each row slice from 28 to 24, so the periphery fell from 1,281 to 1,165
+    and the macro from 3,937 to 3,821, 3% fewer devices to evaluate at
+    every Newton iteration.
+
+    On the same 20-cycle copy of the pattern deck at tt, 0.55 V (ngspice
+    on the deck that ``signoff sim`` wrote, KLU, gear, ``trtol`` 1, 2 ns
+    maximum step, both runs on the machine together), the run before the
+    cut took 12,504 iterations over 3,284 time points (713 rejected) in
+    470 s of transient, and the run after it 12,188 iterations over 3,221
+    points (687 rejected) in 494 s. The iterations fell 2.5%; the time per
+    iteration rose from 37.6 to 40.5 ms in that pair, which the device
+    count does not explain, so load on the machine is the likely cause and
+    the time is not read as a result. The function run at tt after the cut
+    met function_tt with 0 bit errors, calibration in 8 cycles and 725.3
+    iterations per cycle (``signoff sim signoff/sirten.toml function
+    --corner tt``, seven runs on the machine), against 731.5 in the last
+    clean-clone CI run before it.
+
+    The cut moves three figures of ``signoff sim`` runs. The half-select
+    excursion at ff, 0.75 V fell from 5.17 to 4.36 mV, the active current
+    at tt, 0.6 V rose from 6.30 to 6.67 uA, and read access at ss, 0.55 V,
+    0 C rose from 64.26 to 65.54 ns (the same bench run on the commit
+    before the cut gave 64.26 ns). In that access run RWLM of the zeros read
+    falls 6.3 ns earlier (364.33 against 370.63 ns), since RWL is now one
+    stage after the latched address, while SAE and Q keep their times
+    (391.5 and 429.9 ns). The figure counts from the RWLM fall, so it grew
+    although the read ends at the same time. The holding read's SAIN to
+    SREF difference is 57.6 mV (58.1 before).
+
+    The cut saves about 5% of a pattern run, far from the 4x the budget
+    needs. Section 5.15 gives where the remaining time points go.
+
+5.15 Where the function run's iterations go, and solver settings tried
+    The function run at tt after the periphery cut (Section 5.14) was
+    repeated with every node saved (ngspice on the deck that ``signoff
+    sim`` wrote, outside CI): 22,485 iterations over 4,482 accepted and
+    1,361 rejected time points, 725.3 per cycle. The eight write cycles
+    took 139 accepted points per cycle and the eight read cycles 189. In
+    the read cycles 48 points fell in the 10 ns after the falling edge
+    (the replica word ground and bitline restoring, the input latches
+    reopening, the predecoders), 22 in the 10 ns after that, 44 in the
+    10 ns after the rising edge and 33 in the next 10 ns (the replica
+    bitline, the SAE buffer, the latches and the outputs with their loads);
+    the four quiet 10 ns stretches took 5 points each, the 2 ns maximum
+    step. For each accepted step, the node whose value lay farthest from a
+    quadratic through the three steps before it (a voltage stand-in for
+    the truncation error, which ngspice takes from charges) was most often
+    the unloaded output of the controller's clock sampling buffer, the
+    replica word ground, the SAE buffer and the output loads.
+
+    Solver settings tried on the same 31-cycle deck (ngspice on copies of
+    the deck, four to eight runs on the machine). Iterations are for the
+    whole run.
+
+    ==========================================  ==========  ==============================
+    Setting                                     Iterations  Result
+    ==========================================  ==========  ==============================
+    benches' own (gear, ``trtol`` 1, 2 ns)      22,485      0 bit errors at tt; 16 at ff
+                                                            (22,436); stopped at ss at
+                                                            2.2288 us
+    10 ns maximum step                          21,371      0 bit errors at tt
+    ``vntol=1e-5``                              22,274      0 bit errors at tt
+    controller sampled at its buffers' outputs  22,827      0 bit errors at tt
+    controller replaced by fixed sources,       22,478      0 bit errors at tt
+    ``trtol`` 1
+    the same at ``trtol`` 7                     --          stopped at 1.6087 us, node a0
+    ``method=trap``                             17,860      0 bit errors at tt
+    ``reltol=2e-3``                             17,407      0 bit errors at tt
+    trap and ``reltol=2e-3``                    14,580      0 bit errors at tt, fs and sf;
+                                                            stopped at ss (2.2286 us) and
+                                                            ff (2.2009 us)
+    trap and 10 ns                              16,035      0 bit errors at tt; 16 at ff;
+                                                            stopped at ss (1.4297 us)
+    trap, ``reltol=2e-3`` and 10 ns             --          stopped at tt (1.9082 us)
+    trap, 10 ns and ``xtrtol=7``                --          stopped at tt (1.4135 us)
+    ==========================================  ==========  ==============================
+
+    The controller's bridges cost nothing: with fixed sources in their
+    place (the codes and CAL timing of the cosimulated run) the count
+    stayed within 0.1%, so the plan's suspects among the bridges and the
+    zero-hysteresis sampling are cleared for the count at ``trtol`` 1.
+    Trap and a looser ``reltol`` save a third, but every stop in the table
+    but one is 'timestep too small' at 2.5e-21 or 1.25e-20 s with no node
+    named, and the stops move with any change of circuit or setting. In the
+    saved run of the stop at tt at 1.9082 us, the input latches had just
+    reopened after the falling edge: G rose over 3 ns, CLKD coupled to
+    0.73 V and the clocked inverters' stack nodes to 0.65 V, and the
+    latched data jumped 0.35 V in the last 1 ns step. A copy with a sharp
+    reopen (the 1.5 um delay stage followed by two short inverters, G and
+    GB drivers doubled) ran through at ss but stopped at tt at 0.5703 us
+    during calibration, so that change is not kept. The benches keep their
+    settings. The run at ss with them stopping is new; a pattern run at ss
+    cannot finish with them either, besides its cost (Section 5.16).
+
+5.16 Every read 1111 at ff and at ss
+    The function run is judged at tt only, and no pattern run has been
+    made at another corner, so the whole macro had not read at any other
+    corner. The decks that ``signoff sim`` wrote for the function bench at
+    ss and ff were run outside CI (Section 5.15). At ff, 0.75 V, 85 C the
+    run finished and read every word as 1111, 16 of 32 bits wrong
+    (22,436 iterations, 723.7 per cycle). With every node saved, all four
+    latches ended calibration at code 3 (0011), where tt ends at 6 (0110):
+    each trim bit changed 0.22 to 0.35 ns before SAE rose, in the cycle
+    whose decision the controller used, because the replica bitline at ff
+    falls in about 0.6 ns and SAE crosses half the supply 1.4 ns after
+    CLK does.
+    This is the calibration timing fault of the plan's review (DR11), seen
+    in the whole macro; its fix belongs to the corner work that follows.
+    A holding read at ff then entered the latch with SAIN 67 mV above SREF
+    and still came out 1, since the trim sat about four LSB off.
+
+    At ss, 0.55 V, 0 C the run with the benches' own settings stopped at
+    2.2288 us ('timestep too small'); a copy with the sharp reopen of
+    Section 5.15 finished and also read every word as 1111. Its cause was
+    not traced; the sense latch makes no small-signal decision at ss
+    (Section 4.6, DR12), and its read access there (65.5 ns) is past the
+    read check's sampling point, 60 ns after the RWLM fall.

@@ -122,7 +122,11 @@ in the following table.
        +63.5 mV at ff, 0.75 V, where the static code trips at -8.5 mV.
      - high
      - Not yet made. No trim change in a cycle whose decision is used.
-     - Residual-offset rows at ff and fs, not built yet.
+     - Residual-offset rows at ff and fs, not built yet. The function deck
+       at ff, 0.75 V, run outside CI, shows the fault in the whole macro:
+       every trim bit changed 0.22 to 0.35 ns before SAE, calibration
+       ended at code 3, and every word read 1111 (design notes, Section
+       5.16). The pattern row at ff will fail until the fix is made.
    * - DR12
      - Minimum-length NMOS at ss, 0 C give a quarter of the current of
        0.3 um devices, so the latch makes no decision.
@@ -134,11 +138,14 @@ in the following table.
        ``reltol``.
      - high
      - ``quit`` in every control block, KLU, the default ``reltol`` in the
-       whole-macro benches only, pin wire loads. The pattern budget is not met, since ``trtol`` above 1
-       stops runs with the controller (design notes, Section 5.9).
+       whole-macro benches only, pin wire loads, and a periphery cut of
+       116 transistors (design notes, Section 5.14). The pattern budget is
+       not met: ``trtol`` above 1, trap and a looser ``reltol`` stop runs
+       with 'timestep too small', and the controller's bridges cost no
+       iterations (Sections 5.9 and 5.15).
      - ``function`` prints ``newton_per_cycle`` (731.5 at tt in the
-       clean-clone CI run of commit 6f83258); the pattern rows stay in
-       ``signoff/pending``.
+       clean-clone CI run of commit 6f83258, 725.3 after the periphery
+       cut); the pattern rows stay in ``signoff/pending``.
    * - DR14
      - Row-major pattern reads repeat the expected word at 15 row
        boundaries, so a latch that keeps its old decision passes there.
