@@ -317,8 +317,9 @@ its fix. Figures name the run that showed them.
     the time is not read as a result. The function run at tt after the cut
     met function_tt with 0 bit errors, calibration in 8 cycles and 725.3
     iterations per cycle (``signoff sim signoff/sirten.toml function
-    --corner tt``, seven runs on the machine), against 731.5 in the last
-    clean-clone CI run before it.
+    --corner tt``, seven runs on the machine, and the same figures in the
+    clean-clone CI run of commit 6add44f, 11.5 minutes), against 731.5 in
+    the last clean-clone CI run before it.
 
     The cut moves three figures of ``signoff sim`` runs. The half-select
     excursion at ff, 0.75 V fell from 5.17 to 4.36 mV, the active current
@@ -329,7 +330,9 @@ its fix. Figures name the run that showed them.
     stage after the latched address, while SAE and Q keep their times
     (391.5 and 429.9 ns). The figure counts from the RWLM fall, so it grew
     although the read ends at the same time. The holding read's SAIN to
-    SREF difference is 57.6 mV (58.1 before).
+    SREF difference is 57.6 mV (58.1 before). The clean-clone CI run of
+    commit 6add44f gave the same three figures (4.36 mV, 6.67 uA and
+    65.54 ns).
 
     The cut saves about 5% of a pattern run, far from the 4x the budget
     needs. Section 5.15 gives where the remaining time points go.
@@ -392,8 +395,14 @@ its fix. Figures name the run that showed them.
     latched data jumped 0.35 V in the last 1 ns step. A copy with a sharp
     reopen (the 1.5 um delay stage followed by two short inverters, G and
     GB drivers doubled) ran through at ss but stopped at tt at 0.5703 us
-    during calibration, so that change is not kept. The benches keep their
-    settings. The run at ss with them stopping is new; a pattern run at ss
+    during calibration, so that change is not kept. A whole pattern run at
+    tt, 0.55 V after the cut with trap and a 10 ns maximum step (ngspice on
+    the deck that ``signoff sim`` wrote, outside CI, seven other runs on
+    the machine) read 0 of 260 bits wrong with calibration in 8 cycles, at
+    562.7 iterations per cycle (91,721 in all) in 45.3 minutes and 2,697
+    CPU seconds; since that setting stops the function deck at ss, one
+    finished point does not make it safe for the pattern's fifteen. The
+    benches keep their settings. The run at ss with them stopping is new; a pattern run at ss
     cannot finish with them either, besides its cost (Section 5.16).
 
 5.16 Every read 1111 at ff and at ss

@@ -144,8 +144,9 @@ in the following table.
        with 'timestep too small', and the controller's bridges cost no
        iterations (Sections 5.9 and 5.15).
      - ``function`` prints ``newton_per_cycle`` (731.5 at tt in the
-       clean-clone CI run of commit 6f83258, 725.3 after the periphery
-       cut); the pattern rows stay in ``signoff/pending``.
+       clean-clone CI run of commit 6f83258, 725.3 in that of commit
+       6add44f after the periphery cut); the pattern rows stay in
+       ``signoff/pending``.
    * - DR14
      - Row-major pattern reads repeat the expected word at 15 row
        boundaries, so a latch that keeps its old decision passes there.

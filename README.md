@@ -38,23 +38,23 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification with the run that made its figure. All figures come from the schematic with estimated wire loads, since no block is drawn yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on commit 6f83258 (52 minutes on 8 cores; the commits after it change only documentation and pending reasons), made after the array's supply was mended (design notes, Section 5.13); every figure of a core or macro bench made before that mend is void, because the array had no supply. The pattern and cal_cycles figures come from one `signoff sim` run of the pattern bench at tt, 0.55 V outside CI, since CI stops every pattern run at 3 minutes.
+The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on commit 6add44f, after the periphery cut (design notes, Section 5.14): 52.7 minutes on 8 cores and about 301 CPU minutes, with one other simulation on the machine for its first 10 minutes; the commits after it change only documentation. Every figure of a core or macro bench made before the array's supply was mended (design notes, Section 5.13) is void, because the array had no supply. The pattern and cal_cycles figures come from two runs of the pattern bench at tt, 0.55 V outside CI (see the pattern row), since CI stops every pattern run at 3 minutes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (731.5 Newton iterations per cycle, 12.6 minutes in CI) |
-| pattern | 0 bit errors | 0 of 260 bits at tt, 0.55 V; not measured in CI | no | pattern, tt, 0.55 V, `signoff sim` outside CI with the bench's limit raised to 150 minutes, 1 um precharge (804 Newton iterations per cycle, 65.5 minutes with eight to ten other runs on the machine); in CI every point is stopped at 3 minutes |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (725.3 Newton iterations per cycle, 11.5 minutes in CI) |
+| pattern | 0 bit errors | 0 of 260 bits at tt, 0.55 V, twice; not measured in CI | no | pattern, tt, 0.55 V, outside CI: before the periphery cut, `signoff sim` with the bench's limit raised to 150 minutes and a 1 um precharge (804 Newton iterations per cycle, 65.5 minutes with eight to ten other runs on the machine); after it, ngspice on the deck that `signoff sim` wrote, with trap and a 10 ns maximum step, which the benches do not use (562.7 iterations per cycle, 45.3 minutes with seven other runs); in CI every point is stopped at 3 minutes |
 | cal_cycles | at most 64 | 8 at tt, 0.55 V; not measured in CI | no | the same pattern run outside CI; function, tt, 0.55 V |
 | pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
-| read_access | at most 50 ns | 64.3 ns at ss | no | access, ss, 0.55 V |
-| half_select | at most 10 mV | 5.17 mV worst (ff, 0.75 V), 0.64 to 5.17 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
+| read_access | at most 50 ns | 65.5 ns at ss | no | access, ss, 0.55 V |
+| half_select | at most 10 mV | 4.36 mV worst (ff, 0.75 V), 0.56 to 4.36 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
 | offset_calibrated | at most 5 mV | 63.9 mV (no small-signal decision at ss) | no | trim, ss, 0.55 V, 40 samples |
 | offset_raw (stretch) | reported | sigma 43.7 mV, inflated by searches that end at the +64 mV range limit | no | trim, ss, 0.55 V, 40 samples |
 | trim_span | at least 40 mV | up to 114.6 mV at nine points, 0 mV at ss, 0.55 V | no | trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.5 mV (fs), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
 | write_margin | at least 40 mV | 75.0 mV (sf), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
-| standby_leakage | at most 400 nA | 222.7 nA (whole core 877 nA) | yes | standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 6.30 uA | yes | active, tt, 0.6 V, 27 C |
+| standby_leakage | at most 400 nA | 222.7 nA (whole core 846.8 nA) | yes | standby, ff, 0.75 V, 85 C |
+| active_current | at most 50 uA | 6.67 uA | yes | active, tt, 0.6 V, 27 C |
 | model_agreement | at most 15% | not built | no | model |
 | fail_probability (stretch) | below 1e-6 | not built | no | model |
 | area (stretch) | reported | no layout yet | no | layout |
@@ -63,7 +63,7 @@ The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of 
 | flow_slack | at least 0 ns | not built | no | flow |
 | flow_violations | 0 | not built | no | flow |
 
-At ss, 0 C, 0.55 V, where the lv threshold is close to the supply, the sense latch makes no reliable decision on small inputs and takes about 40 ns after SAE on a full read swing. That case is described in the design notes, Section 4.6, and it holds back the read access, calibrated offset and trim span rows.
+At ss, 0 C, 0.55 V, where the lv threshold is close to the supply, the sense latch makes no reliable decision on small inputs and takes about 40 ns after SAE on a full read swing. That case is described in the design notes, Section 4.6, and it holds back the read access, calibrated offset and trim span rows. The function deck, run outside CI at the other corners, also shows that the whole macro reads every word as 1111 at ff, 0.75 V, because the controller changes a trim code just before SAE of the cycle whose decision it uses (design notes, Section 5.16), so the pattern row cannot pass at ff until that is mended.
 
 ## 3. Use
 
