@@ -405,6 +405,32 @@ its fix. Figures name the run that showed them.
     benches keep their settings. The run at ss with them stopping is new; a pattern run at ss
     cannot finish with them either, besides its cost (Section 5.16).
 
+    Where the stops come from. Copies of the deck with the controller
+    replaced by fixed sources, so with no XSPICE device and ``trtol`` set
+    to match, stopped at the same instants under trap, a 10 ns step and
+    ``trtol`` 7 (1.41346 us at tt) and under trap with ``reltol=2e-3`` at
+    ss (2.22863 us), and there ngspice named the node that did not
+    converge: the address pin a0. The controller's devices therefore do
+    not cause these stops; they only hide the node's name. With 50 fF
+    instead of 10 fF on every pin the stop moved to 1.75634 us, still at
+    a0, and with the pins driven through 1 Ohm instead of 2 kOhm to
+    1.60939 us at a1. The pins drive only the input latches' clocked
+    inverters, whose stack nodes float above the supply while the latch is
+    shut. A copy with two inverters between each pin and its latch ran the
+    benches' own settings through at ss (where they stopped at 2.2288 us
+    without it; every word still read 1111) and at tt (726.5 iterations
+    per cycle, 0 bit errors), but still stopped with trap, 10 ns and
+    ``xtrtol=7`` at tt (1.61363 us; without XSPICE at the same instant,
+    again at a0, which then drove one static inverter) and with trap and
+    ``reltol=2e-3`` at ss (2.39329 us). Without XSPICE, gear at ``trtol`` 1
+    finished at ss and trap with ``reltol=2e-3`` finished at ff. Every stop
+    without XSPICE named a pin, whatever the pin drove, at an instant that
+    moves with any change; the stops follow the long steps taken into the
+    clock edges, and the pin node, 2 kOhm into about 12 fF and so the
+    stiffest, is where Newton gives up. None of these changes is kept
+    here; the pin buffer is a candidate for the corner work, since it let
+    the benches' own settings run at ss.
+
 5.16 Every read 1111 at ff and at ss
     The function run is judged at tt only, and no pattern run has been
     made at another corner, so the whole macro had not read at any other

@@ -141,8 +141,9 @@ in the following table.
        whole-macro benches only, pin wire loads, and a periphery cut of
        116 transistors (design notes, Section 5.14). The pattern budget is
        not met: ``trtol`` above 1, trap and a looser ``reltol`` stop runs
-       with 'timestep too small', and the controller's bridges cost no
-       iterations (Sections 5.9 and 5.15).
+       with 'timestep too small', the controller's bridges cost no
+       iterations, and with the controller replaced by sources the same
+       stops name an address pin (Sections 5.9 and 5.15).
      - ``function`` prints ``newton_per_cycle`` (731.5 at tt in the
        clean-clone CI run of commit 6f83258, 725.3 in that of commit
        6add44f after the periphery cut); the pattern rows stay in
