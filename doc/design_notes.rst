@@ -368,8 +368,7 @@ its fix. Figures name the run that showed them.
     10 ns maximum step                          21,371      0 bit errors at tt
     ``vntol=1e-5``                              22,274      0 bit errors at tt
     controller sampled at its buffers' outputs  22,827      0 bit errors at tt
-    controller replaced by fixed sources,       22,478      0 bit errors at tt
-    ``trtol`` 1
+    controller as fixed sources, ``trtol`` 1    22,478      0 bit errors at tt
     the same at ``trtol`` 7                     --          stopped at 1.6087 us, node a0
     ``method=trap``                             17,860      0 bit errors at tt
     ``reltol=2e-3``                             17,407      0 bit errors at tt

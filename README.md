@@ -38,7 +38,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification with the run that made its figure. All figures come from the schematic with estimated wire loads, since no block is drawn yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on commit 6add44f, after the periphery cut (design notes, Section 5.14): 52.7 minutes on 8 cores and about 301 CPU minutes, with one other simulation on the machine for its first 10 minutes; the commits after it change only documentation. Every figure of a core or macro bench made before the array's supply was mended (design notes, Section 5.13) is void, because the array had no supply. The pattern and cal_cycles figures come from two runs of the pattern bench at tt, 0.55 V outside CI (see the pattern row), since CI stops every pattern run at 3 minutes.
+The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on commit 6add44f, after the periphery cut (design notes, Section 5.14): 52.7 minutes on 8 cores and about 301 CPU minutes, with one other simulation on the machine for its first 10 minutes; the commits after it change only documentation and the wording of pending reasons. Every figure of a core or macro bench made before the array's supply was mended (design notes, Section 5.13) is void, because the array had no supply. The pattern and cal_cycles figures come from two runs of the pattern bench at tt, 0.55 V outside CI (see the pattern row), since CI stops every pattern run at 3 minutes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
