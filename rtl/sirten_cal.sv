@@ -13,12 +13,15 @@ module sirten_cal (
 
   localparam logic [15:0] TRIM_MID = {4{4'b1000}};
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     SETTLE,
     TRIAL3,
+    HOLD2,
     TRIAL2,
+    HOLD1,
     TRIAL1,
+    HOLD0,
     TRIAL0,
     DONE
   } state_t;
@@ -49,6 +52,11 @@ module sirten_cal (
 
   // The analog side takes CAL only in the following CLK low phase, so SETTLE
   // spends one cycle before the first decision is sampled.
+  //
+  // A new trial code reaches the trim switches just before SAE of the cycle
+  // that it starts (about 0.3 ns before at ff, 0.75 V), so the decision of
+  // that cycle is never used. Each HOLD cycle keeps the code still and lets
+  // the next cycle decide on it.
   always_comb begin
     next_state = state;
     decide     = 4'b0000;
@@ -56,9 +64,12 @@ module sirten_cal (
     case (state)
       IDLE:    next_state = SETTLE;
       SETTLE:  next_state = TRIAL3;
-      TRIAL3:  begin next_state = TRIAL2; decide = 4'b1000; trial = 4'b0100; end
-      TRIAL2:  begin next_state = TRIAL1; decide = 4'b0100; trial = 4'b0010; end
-      TRIAL1:  begin next_state = TRIAL0; decide = 4'b0010; trial = 4'b0001; end
+      TRIAL3:  begin next_state = HOLD2;  decide = 4'b1000; trial = 4'b0100; end
+      HOLD2:   next_state = TRIAL2;
+      TRIAL2:  begin next_state = HOLD1;  decide = 4'b0100; trial = 4'b0010; end
+      HOLD1:   next_state = TRIAL1;
+      TRIAL1:  begin next_state = HOLD0;  decide = 4'b0010; trial = 4'b0001; end
+      HOLD0:   next_state = TRIAL0;
       TRIAL0:  begin next_state = DONE;   decide = 4'b0001; end
       default: next_state = DONE;
     endcase

@@ -8,6 +8,7 @@ module sirten_cal_tb;
 
   localparam real         PERIOD     = 100.0;
   localparam int          MAX_CYCLES = 64;
+  localparam int          CAL_CYCLES = 11;
   localparam logic [15:0] TRIM_MID   = {4{4'b1000}};
 
   logic        clk = 1'b0;
@@ -39,7 +40,13 @@ module sirten_cal_tb;
   // ==========================================================================
 
   // Each latch decides in the CLK low phase on the code set at the last
-  // rising edge, and holds Q until its next decision.
+  // rising edge, and holds Q until its next decision. A latch whose code
+  // changed at that edge decides wrongly, as the real one can at ff where
+  // the code settles just before SAE, so a controller that uses such a
+  // decision ends on a wrong code.
+  logic [15:0] trim_before = TRIM_MID;
+  logic [15:0] trim_at_edge = TRIM_MID;
+
   function automatic logic lowest_bit_odd(input logic [3:0] code);
     if (code[0]) return 1'b0;
     if (code[1]) return 1'b1;
@@ -47,12 +54,23 @@ module sirten_cal_tb;
     return 1'b1;
   endfunction
 
+  always @(posedge clk) begin
+    trim_before = trim_at_edge;
+    #1 trim_at_edge = trim;
+  end
+
+  function automatic logic settled(input int latch, input logic decision);
+    if (trim_at_edge[4*latch +: 4] !== trim_before[4*latch +: 4])
+      return !decision;
+    return decision;
+  endfunction
+
   always @(negedge clk)
     if (cal) begin
-      dec[0] <= 1'b1;
-      dec[1] <= 1'b0;
-      dec[2] <= lowest_bit_odd(trim[11:8]);
-      dec[3] <= (int'(trim[15:12]) < trip_code);
+      dec[0] <= settled(0, 1'b1);
+      dec[1] <= settled(1, 1'b0);
+      dec[2] <= settled(2, lowest_bit_odd(trim[11:8]));
+      dec[3] <= settled(3, int'(trim[15:12]) < trip_code);
     end
 
   // ==========================================================================
@@ -98,15 +116,15 @@ module sirten_cal_tb;
       if (cycles < 3 && (cal !== 1'b0 || trim !== TRIM_MID))
         fail($sformatf("edge %0d: cal=%b trim=%h before the synchroniser released",
                        cycles, cal, trim));
-      if (cycles >= 3 && cycles < 8 && (cal !== 1'b1 || cal_done !== 1'b0))
+      if (cycles >= 3 && cycles < CAL_CYCLES && (cal !== 1'b1 || cal_done !== 1'b0))
         fail($sformatf("edge %0d: cal=%b cal_done=%b during the search", cycles, cal, cal_done));
     end
     calibrations++;
 
     if (cal_done !== 1'b1)
       fail($sformatf("trip %0d: cal_done still low %0d cycles after reset release", trip, cycles));
-    else if (cycles != 8)
-      fail($sformatf("trip %0d: cal_done after %0d cycles, 8 expected", trip, cycles));
+    else if (cycles != CAL_CYCLES)
+      fail($sformatf("trip %0d: cal_done after %0d cycles, %0d expected", trip, cycles, CAL_CYCLES));
     if (cal !== 1'b0)
       fail($sformatf("trip %0d: cal=%b after the search", trip, cal));
     if (trim !== expected)
