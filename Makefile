@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/sirten.toml
 
-.PHONY: all stim logic test function signoff clean
+.PHONY: all stim offsets logic test function crossings signoff clean
 
-all: cosim stim
+all: cosim stim offsets
 
 include mk/*.mk
 
@@ -21,6 +21,16 @@ stim: $(STIM)
 build/stim/%.spice: benches/sequence.py
 	mkdir -p build/stim
 	$(PYTHON) benches/sequence.py $* $@
+
+# ----------------------------------------------------------------------------
+# Macro copy with known latch offsets
+# ----------------------------------------------------------------------------
+OFFSETS := build/offsets/sirten.spice
+
+offsets: $(OFFSETS)
+
+$(OFFSETS): benches/offsets.py cells/sirten.spice cells/sirten_core.spice
+	$(PYTHON) benches/offsets.py build/offsets
 
 # ----------------------------------------------------------------------------
 # Controller testbench in Icarus
@@ -45,6 +55,10 @@ function: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Outside CI: each block's shortest bench at the corner crossings
+crossings: all
+	$(PYTHON) scripts/crossings.py 4
 
 clean:
 	rm -rf build
