@@ -2,14 +2,12 @@ SIRTEN trim bench, latch offset before and after the controller's search
 * ----------------------------------------------------------------------------
 * trim.sp    raw and calibrated offset of one latch
 * ----------------------------------------------------------------------------
-* One read mux and one latch, with the calibration controller in d_cosim.
-* The raw offset is the trip point with the controller held in reset (code
-* 1000, CAL low). The residual is the trip point after the controller's own
-* search, with CAL low again. Both come from the same instances, so from the
-* same mismatch draw. CAL reaches the mux and latch straight from the
-* controller here, about 7 ns after the rising edge and well before SAE.
-* Every tran follows a reset, because the d_cosim controller restarts only
-* then, and the sources are altered after it.
+* The raw offset is the trip point while the controller is held in reset
+* (code 1000, CAL low). The residual is the trip point after the controller's
+* own search. Both come from one transient, so from one mismatch draw and one
+* start of the d_cosim controller. The transient stops after every read, the
+* bitline difference is altered, and the run resumes, so each bisection step
+* costs one clock cycle.
 
 .param vdd=0.55
 .include ../cells/sirten_cal.spice
@@ -20,124 +18,182 @@ SIRTEN trim bench, latch offset before and after the controller's search
 VDD    vdd    0      {vdd}
 VVREF  vrefs  0      {vdd-0.05}
 RVREF  vrefs  vref   2k
-* the bitline sits at VREF plus the searched difference and floats at SAE
+
+* The bitline sits at VREF plus the searched difference and floats at SAE.
+* Its switch copies the SREF switch, so a new difference set 10 ns after the
+* falling edge settles within the precharge phase.
 VDIFF  rbls   vrefs  dc 0
 RRBL   rbls   rbld   2k
-XMRBN  rbld   pch    rbl0 0   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMRBP  rbld   clkb   rbl0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMRBN  rbld   pch    rbl0 0   sg13_lv_nmos w=2u l=0.13u ng=2
+XMRBP  rbld   pchb   rbl0 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XPCHB  pchb   pch    vdd  0   sg13g2_inv_1
 XCRBL  rbl0   0      cap_cmim w=4.1u l=4.1u
 RRBL1  vdd    rbl1   2k
 RRBL2  vdd    rbl2   2k
 RRBL3  vdd    rbl3   2k
 
 * ----------------------------------------------------------------------------
-* Clock, reset, sense enable and select
+* Clock, reset and read pins
 * ----------------------------------------------------------------------------
-VCLK   clks   0      PULSE(0 {vdd} 50n 2n 2n 48n 100n)
+VCLK   clks   0      pulse(0 {vdd} 50n 2n 2n 48n 100n)
 RCLK   clks   clk    2k
-XCLKB  clkb   clk    vdd 0 sg13g2_inv_1
-XPCH   pch    clkb   vdd 0 sg13g2_buf_1
-* SAE from the bench, 28 ns after each rising edge and 15 ns wide
-VSAE   saes   0      PULSE(0 {vdd} 78n 2n 2n 13n 100n)
-RSAE   saes   sae    2k
-* reset released at 8 V/us from 100 ns; held low for the raw search
-VRST   rsts   0      PWL(0 0 100n 0 {1e-7+vdd/8e6} {vdd})
-RRST   rsts   rst_n  2k
-* bitline 0 selected once calibration is over
-VRSEL  rsels  0      PWL(0 0 1350n 0 1352n {vdd})
-RRSEL  rsels  rsel0  2k
-RRSEL1 0      rsel1  2k
-RRSEL2 0      rsel2  2k
-RRSEL3 0      rsel3  2k
+VHIGH  high   0      {vdd}
+RRE    high   re     2k
+RWE    0      we     2k
+RA0    0      a0     2k
+RA1    0      a1     2k
+RA2    0      a2     2k
+RA3    0      a3     2k
+RWS0   0      ws0    2k
+RWS1   0      ws1    2k
+RD0    0      d0     2k
+RD1    0      d1     2k
+RD2    0      d2     2k
+RD3    0      d3     2k
 RDEC1  0      dec1   2k
 RDEC2  0      dec2   2k
 RDEC3  0      dec3   2k
+
+* Reads of the raw phase need DONE while the controller is still in reset,
+* so DONEI is the OR of a bench source and the controller's CAL_DONE.
+VRAW   raws   0      pwl(0 {vdd} 960n {vdd} 962n 0)
+RRAW   raws   raw    2k
+XDONE  donei  raw    cal_done vdd 0 sg13g2_or2_1
+
+* reset released at 8 V/us after the raw phase
+VRST   rsts   0      pwl(0 0 960n 0 {960n+vdd/8e6} {vdd})
+RRST   rsts   rst_n  2k
 
 * ----------------------------------------------------------------------------
 * Controller, mux and latch
 * ----------------------------------------------------------------------------
 XCAL   clk rst_n q dec1 dec2 dec3
-+ trim0 trim1 trim2 trim3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ cal cal_done vdd 0 sirten_cal
-XMUX   rbl0 rbl1 rbl2 rbl3 rsel0 rsel1 rsel2 rsel3 pch cal vref sain sref vdd 0 sirten_readmux
++      trim0 trim1 trim2 trim3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++      cali cal_done vdd 0 sirten_cal
+XCTRL  clk a0 a1 a2 a3 ws0 ws1 d0 d1 d2 d3 we re cali donei
++      al0 al1 al2 al3 wsl0 wsl1 dl0 dl1 dl2 dl3 wel rel cal done_pin pch wen sae
++      vdd 0 sirten_ctrl
+
+* word 0 selected whenever CAL is low, as the predecoder does
+XRSEL  rsel0  cal    vdd 0 sg13g2_inv_1
+XMUX   rbl0 rbl1 rbl2 rbl3 rsel0 0 0 0 pch cal vref sain sref vdd 0 sirten_readmux
 XDUT   sain sref sae trim0 trim1 trim2 trim3 cal q vdd 0 sirten_latch
+
+* SAE also drives three more latches and 12 fF of wire in the core
+XCSAE  sae    0      cap_cmim w=5.5u l=5.5u
 CQ     q      0      20f
 XLOAD  qload  q      vdd 0 sg13g2_inv_1
+CPIN   done_pin 0    20f
 
-.tran 0.5n 1650n 0 2n
+.ic v(xdut.qi)=0 v(xdut.qbi)={vdd}
+
+.tran 0.5n 5100n 0 2n
 
 .control
 set num_threads=1
-save v(vdd) v(q) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3)
+* XSPICE devices cut the truncation tolerance to 1; the default of 7 halves
+* the run time and leaves the residual unchanged at ss.
+set xtrtol=7
+save v(q) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3)
 let vsup = @vdd[dc]
 let half = vsup/2
 compose weights values 1 2 4 8
 
+* Q of the read at edge 50 + 100k ns is taken at 110 + 100k ns from the SR
+* latch, and the next difference is set then. Q = 1 means SAIN lies below
+* the trip point.
+
 * ----------------------------------------------------------------------------
 * Raw offset, controller held in reset
 * ----------------------------------------------------------------------------
-* Q = 1 means SAIN lies below the trip point. Nine halvings of +-64 mV.
+* Nine halvings of +-64 mV in cycles 0 to 8
 let low = -0.064
 let high = 0.064
-let step = 0
-while step < 9
-  let middle = (low + high)/2
-  reset
-  alter @vrst[pwl] = [ 0 0 1u 0 ]
-  alter @vrsel[pwl] = [ 0 $&vsup 1u $&vsup ]
-  alter vdiff dc = $&middle
-  tran 0.5n 350n 0 2n
+let middle = 0
+alter vdiff dc = 0
+let cycle = 0
+let stop_time = 110e-9
+stop when time > $&stop_time
+run
+while cycle < 9
   let qend = v(q)[length(v(q)) - 1]
   if qend gt half
     let low = middle
   else
     let high = middle
   end
-  destroy $curplot
-  let step = step + 1
+  let middle = (low + high)/2
+  if cycle = 8
+    let middle = 0
+  end
+  alter vdiff dc = $&middle
+  delete all
+  let cycle = cycle + 1
+  let stop_time = stop_time + 100e-9
+  stop when time > $&stop_time
+  resume
 end
 let raw_offset_mv = 500*(low + high)
 
 * ----------------------------------------------------------------------------
+* Calibration
+* ----------------------------------------------------------------------------
+* Wait for CAL_DONE, at most 30 cycles. The read of the next edge still sees
+* the settling bitline, so the search starts one cycle later.
+let done_cycle = 0
+while cycle < 40
+  if done_cycle = 0
+    if v(cal_done)[length(v(q)) - 1] gt half
+      let done_cycle = cycle
+    end
+  end
+  if done_cycle > 0
+    if cycle = done_cycle + 1
+      break
+    end
+  end
+  delete all
+  let cycle = cycle + 1
+  let stop_time = stop_time + 100e-9
+  stop when time > $&stop_time
+  resume
+end
+let code = 0
+let bit = 0
+while bit < 4
+  if v(trim$&bit)[length(v(q)) - 1] gt half
+    let code = code + weights[bit]
+  end
+  let bit = bit + 1
+end
+
+* ----------------------------------------------------------------------------
 * Residual offset after the controller's search
 * ----------------------------------------------------------------------------
-let reset_end = 100e-9 + vsup/8e6
 let low = -0.064
 let high = 0.064
-let code = 0
-let done_time = 0
+let middle = 0
 let step = 0
 while step < 9
-  let middle = (low + high)/2
-  reset
-  alter @vrst[pwl] = [ 0 0 100n 0 $&reset_end $&vsup ]
-  alter @vrsel[pwl] = [ 0 0 1350n 0 1352n $&vsup ]
-  alter vdiff dc = $&middle
-  tran 0.5n 1650n 0 2n
-  meas tran done_at$&step when v(cal_done)=$&half rise=1
-  let done_time = done_at$&step
+  delete all
+  let cycle = cycle + 1
+  let stop_time = stop_time + 100e-9
+  stop when time > $&stop_time
+  resume
   let qend = v(q)[length(v(q)) - 1]
   if qend gt half
     let low = middle
   else
     let high = middle
   end
-  if step = 8
-    let bit = 0
-    while bit < 4
-      let level = v(trim$&bit)[length(v(q)) - 1]
-      if level gt half
-        let code = code + weights[bit]
-      end
-      let bit = bit + 1
-    end
-  end
-  destroy $curplot
+  let middle = (low + high)/2
+  alter vdiff dc = $&middle
   let step = step + 1
 end
 let signed_residual = 500*(low + high)
 let residual_offset_mv = abs(signed_residual)
-print raw_offset_mv residual_offset_mv signed_residual code
+let calibration_cycles = done_cycle - 9
+print raw_offset_mv residual_offset_mv signed_residual code calibration_cycles
 quit
 .endc
 .end

@@ -10,17 +10,19 @@
 * ----------------------------------------------------------------------------
 * StrongARM core
 * ----------------------------------------------------------------------------
-XMTAIL tail  SAE  VSS   VSS sg13_lv_nmos w=2u   l=0.13u ng=2   $ limited so the PMOS pair wins
+* Every NMOS that regenerates is 0.3 um long. At ss, 0 C a 0.13 um channel
+* carries a quarter of the current, and the first cut made no decision there.
+XMTAIL tail  SAE  VSS   VSS sg13_lv_nmos w=4u   l=0.3u  ng=4   $ full gate drive, sets the discharge rate
 XMINP  dip   SAIN tail  VSS sg13_lv_nmos w=4u   l=0.3u  ng=4   $ 1.2 um2 for the offset budget
 XMINN  din   SREF tail  VSS sg13_lv_nmos w=4u   l=0.3u  ng=4   $ matched to XMINP
-XMCNP  outp  outn dip   VSS sg13_lv_nmos w=2u   l=0.13u ng=2   $ regeneration
-XMCNN  outn  outp din   VSS sg13_lv_nmos w=2u   l=0.13u ng=2
-XMCPP  outp  outn VDD   VDD sg13_lv_pmos w=3u   l=0.13u ng=2   $ beats the three-high NMOS path at ss
-XMCPN  outn  outp VDD   VDD sg13_lv_pmos w=3u   l=0.13u ng=2
+XMCNP  outp  outn dip   VSS sg13_lv_nmos w=2u   l=0.3u  ng=2   $ regeneration
+XMCNN  outn  outp din   VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
+XMCPP  outp  outn VDD   VDD sg13_lv_pmos w=4u   l=0.2u  ng=4   $ holds the high side at ss
+XMCPN  outn  outp VDD   VDD sg13_lv_pmos w=4u   l=0.2u  ng=4
 
 * Reset of all four nodes while SAE is low, so no decision carries over
-XMROP  outp  SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMRON  outn  SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMROP  outp  SAE  VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ restores 30 fF within the low phase
+XMRON  outn  SAE  VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 XMRDP  dip   SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMRDN  din   SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
@@ -51,62 +53,63 @@ XMSP1  ctp1  trimb1 VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
 XMSP2  ctp2  trimb2 VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=4
 XMSP3  ctp3  trimb3 VSS  VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 
-* half unit on outp, in only while CAL is high
+* One unit on outp while CAL is high. A code step moves a unit from one
+* output to the other, so a single unit is half an LSB.
 XMSH   cth   CAL    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCTH   outp  cth    cap_cmim w=0.65u l=0.65u                $ half of a 0.9 um unit by area
+XCTH   outp  cth    cap_cmim w=1.3u l=1.3u
 
-* units of 0.9 um square, about 1.2 fF with fringe, top plate on the output
-XCTN00 outn ctn0 cap_cmim w=0.9u l=0.9u
-XCTN10 outn ctn1 cap_cmim w=0.9u l=0.9u
-XCTN11 outn ctn1 cap_cmim w=0.9u l=0.9u
-XCTN20 outn ctn2 cap_cmim w=0.9u l=0.9u
-XCTN21 outn ctn2 cap_cmim w=0.9u l=0.9u
-XCTN22 outn ctn2 cap_cmim w=0.9u l=0.9u
-XCTN23 outn ctn2 cap_cmim w=0.9u l=0.9u
-XCTN30 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN31 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN32 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN33 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN34 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN35 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN36 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTN37 outn ctn3 cap_cmim w=0.9u l=0.9u
-XCTP00 outp ctp0 cap_cmim w=0.9u l=0.9u
-XCTP10 outp ctp1 cap_cmim w=0.9u l=0.9u
-XCTP11 outp ctp1 cap_cmim w=0.9u l=0.9u
-XCTP20 outp ctp2 cap_cmim w=0.9u l=0.9u
-XCTP21 outp ctp2 cap_cmim w=0.9u l=0.9u
-XCTP22 outp ctp2 cap_cmim w=0.9u l=0.9u
-XCTP23 outp ctp2 cap_cmim w=0.9u l=0.9u
-XCTP30 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP31 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP32 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP33 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP34 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP35 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP36 outp ctp3 cap_cmim w=0.9u l=0.9u
-XCTP37 outp ctp3 cap_cmim w=0.9u l=0.9u
+* units of 1.3 um square, about 2.7 fF with fringe, top plate on the output
+XCTN00 outn ctn0 cap_cmim w=1.3u l=1.3u
+XCTN10 outn ctn1 cap_cmim w=1.3u l=1.3u
+XCTN11 outn ctn1 cap_cmim w=1.3u l=1.3u
+XCTN20 outn ctn2 cap_cmim w=1.3u l=1.3u
+XCTN21 outn ctn2 cap_cmim w=1.3u l=1.3u
+XCTN22 outn ctn2 cap_cmim w=1.3u l=1.3u
+XCTN23 outn ctn2 cap_cmim w=1.3u l=1.3u
+XCTN30 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN31 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN32 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN33 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN34 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN35 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN36 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTN37 outn ctn3 cap_cmim w=1.3u l=1.3u
+XCTP00 outp ctp0 cap_cmim w=1.3u l=1.3u
+XCTP10 outp ctp1 cap_cmim w=1.3u l=1.3u
+XCTP11 outp ctp1 cap_cmim w=1.3u l=1.3u
+XCTP20 outp ctp2 cap_cmim w=1.3u l=1.3u
+XCTP21 outp ctp2 cap_cmim w=1.3u l=1.3u
+XCTP22 outp ctp2 cap_cmim w=1.3u l=1.3u
+XCTP23 outp ctp2 cap_cmim w=1.3u l=1.3u
+XCTP30 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP31 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP32 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP33 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP34 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP35 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP36 outp ctp3 cap_cmim w=1.3u l=1.3u
+XCTP37 outp ctp3 cap_cmim w=1.3u l=1.3u
 
 * ----------------------------------------------------------------------------
 * SR latch and output buffer
 * ----------------------------------------------------------------------------
 * Equal inverters load outp and outn. A gate of the SR latch itself would
 * load them by its stored state and give the latch a memory of the last read.
-XMBPN  setp  outp  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ skewed high, sees a fall early
-XMBPP  setp  outp  VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1
-XMBNN  setn  outn  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMBNP  setn  outn  VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1
+XMBPN  setp  outp  VSS  VSS sg13_lv_nmos w=0.3u  l=0.3u ng=1   $ holds setp low while outp sags
+XMBPP  setp  outp  VDD  VDD sg13_lv_pmos w=1.5u  l=0.2u ng=1   $ five times the NMOS
+XMBNN  setn  outn  VSS  VSS sg13_lv_nmos w=0.3u  l=0.3u ng=1
+XMBNP  setn  outn  VDD  VDD sg13_lv_pmos w=1.5u  l=0.2u ng=1
 
 * NOR latch: outn falling sets qi, outp falling clears it, both high holds
-XMSAN1 qi    setp  VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSAN2 qi    qbi   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSAP1 sa    setp  VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   $ two in series
-XMSAP2 qi    qbi   sa   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMSBN1 qbi   setn  VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSBN2 qbi   qi    VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMSBP1 sb    setn  VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMSBP2 qbi   qi    sb   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMSAN1 qi    setp  VSS  VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMSAN2 qi    qbi   VSS  VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMSAP1 sa    setp  VDD  VDD sg13_lv_pmos w=2.4u l=0.2u ng=2   $ two in series
+XMSAP2 qi    qbi   sa   VDD sg13_lv_pmos w=2.4u l=0.2u ng=2
+XMSBN1 qbi   setn  VSS  VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMSBN2 qbi   qi    VSS  VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XMSBP1 sb    setn  VDD  VDD sg13_lv_pmos w=2.4u l=0.2u ng=2
+XMSBP2 qbi   qi    sb   VDD sg13_lv_pmos w=2.4u l=0.2u ng=2
 
-XMOBN  Q     qbi   VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ 20 fF and a gate
-XMOBP  Q     qbi   VDD  VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+XMOBN  Q     qbi   VSS  VSS sg13_lv_nmos w=1u   l=0.3u ng=1    $ 20 fF and a gate in 2 ns at ss
+XMOBP  Q     qbi   VDD  VDD sg13_lv_pmos w=5u   l=0.2u ng=4
 .ends sirten_latch

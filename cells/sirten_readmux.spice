@@ -52,8 +52,12 @@ XMP3P  RBL3  rselb3 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
 * ----------------------------------------------------------------------------
 
 * VREF onto SREF while PCH is high
-XMRFN  VREF  PCH    sstore VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
-XMRFP  VREF  pchb   sstore VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ small to limit charge injection at PCH fall
+* The latch kicks SREF up by about 100 mV when its reset returns, which falls
+* inside the precharge phase. The switch must restore that within 50 ns at ss,
+* or SREF starts the next read about 12 mV high while SAIN, restored through
+* the bitline precharge, does not.
+XMRFN  VREF  PCH    sstore VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ settles sstore in 50 ns at ss
+XMRFP  VREF  pchb   sstore VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ settles sstore in 50 ns at ss
 XCREF  sstore VSS   cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
 * An always-on copy of a bitline pass gate puts the same impedance between
 * SREF and its capacitor as between SAIN and the bitline. Without it the
@@ -61,14 +65,29 @@ XCREF  sstore VSS   cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches
 XMRGN  sstore VDD   SREF VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies XMP0N
 XMRGP  sstore VSS   SREF VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies XMP0P
 
+* Off copies of every other device on SAIN, so SREF carries the same junction
+* and overlap capacitance. In a read SAIN sees three off pass gates, the off
+* calibration switch and the off stand-in gate. In calibration it sees four
+* off pass gates, and the stand-in dummy then stands for the fourth.
+XMD1N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP1N
+XMD1P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP1P
+XMD2N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP2N
+XMD2P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP2P
+XMD3N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP3N
+XMD3P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP3P
+XMDCN  VREF  VSS    SREF VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMCAN
+XMDCP  VREF  VDD    SREF VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMCAP
+XMDSN  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMCCN
+XMDSP  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMCCP
+
 * ----------------------------------------------------------------------------
 * Calibration path
 * ----------------------------------------------------------------------------
 
 * VREF onto SAIN while CAL and PCH are high. The switch copies the SREF switch,
 * so its charge injection at PCH fall is common mode.
-XMCAN  VREF  calp   SAIN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ copies XMRFN
-XMCAP  VREF  calpb  SAIN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    $ copies XMRFP
+XMCAN  VREF  calp   SAIN VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMRFN
+XMCAP  VREF  calpb  SAIN VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMRFP
 
 * bitline stand-in, on SAIN only while CAL is high
 XMCCN  ccal  CAL    SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
