@@ -20,8 +20,8 @@ VVREF  vrefs  0      {vdd-0.05}
 RVREF  vrefs  vref   2k
 
 * The bitline sits at VREF plus the searched difference and floats at SAE.
-* Its switch copies the SREF switch, so a new difference set 10 ns after the
-* falling edge settles within the precharge phase.
+* Its switch copies the SREF switch, so a new difference set 10 ns before
+* the rising edge settles in time.
 VDIFF  rbls   vrefs  dc 0
 RRBL   rbls   rbld   2k
 XMRBN  rbld   pch    rbl0 0   sg13_lv_nmos w=2u l=0.13u ng=2
@@ -99,9 +99,10 @@ let vsup = @vdd[dc]
 let half = vsup/2
 compose weights values 1 2 4 8
 
-* Q of the read at edge 50 + 100k ns is taken at 110 + 100k ns from the SR
-* latch, and the next difference is set then. Q = 1 means SAIN lies below
-* the trip point.
+* Q of the read at edge 50 + 100k ns is taken at 140 + 100k ns from the SR
+* latch, and the next difference is set then. Near balance the latch takes
+* over 20 ns at ss to decide, so Q is taken late in the cycle. Q = 1 means
+* SAIN lies below the trip point.
 
 * ----------------------------------------------------------------------------
 * Raw offset, controller held in reset
@@ -112,7 +113,7 @@ let high = 0.064
 let middle = 0
 alter vdiff dc = 0
 let cycle = 0
-let stop_time = 110e-9
+let stop_time = 140e-9
 stop when time > $&stop_time
 run
 while cycle < 9

@@ -80,7 +80,7 @@ XLOAD  qload  q      vdd 0 sg13g2_inv_1
 
 .ic v(xdut.qi)=0 v(xdut.qbi)={vdd}
 
-.tran 0.1n 115n 0 0.5n
+.tran 0.1n 145n 0 0.5n
 
 .control
 set num_threads=1
@@ -92,8 +92,9 @@ let vsup = @vdd[dc]
 * ----------------------------------------------------------------------------
 
 * Each code gets a bisection over +-256 mV in eleven reads, so the trip point
-* is known to 0.25 mV. Q = 1 means SAIN is below the trip point. Q is read from
-* the SR latch 15 ns after the falling edge.
+* is known to 0.25 mV. Q = 1 means SAIN is below the trip point. Q is read
+* from the SR latch 45 ns after the falling edge, since near balance the
+* latch takes over 20 ns at ss to decide.
 let codes = vector(4)
 let codes[1] = 7
 let codes[2] = 8

@@ -110,12 +110,12 @@ XPS1 SEN  RELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPS2 SEN  CALB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNS1 SEN  RELB ns1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XNS2 ns1  CALB VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPS3 senb CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPS3 senb CLK  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.2u    $ ends SENSE soon after the falling edge
 XPS4 senb SEN  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNS3 senb CLK  ns3  VSS  sg13_lv_nmos w=1u    l=0.13u
 XNS4 ns3  SEN  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 XPS5 SENSE senb VDD VDD  sg13_lv_pmos w=3u    l=0.13u   $ replica ground and precharge gates
-XNS5 SENSE senb VSS VSS  sg13_lv_nmos w=1u    l=0.13u
+XNS5 SENSE senb VSS VSS  sg13_lv_nmos w=1u    l=0.3u
 
 * Replica word ground, falls one gate after SENSE like a real RWLM after its
 * word enable
@@ -136,11 +136,14 @@ XNR31 RRBL VDD  rr3  VSS  sg13_lv_nmos w=1u    l=0.13u
 XNR32 rr3  VDD  RRWLM VSS sg13_lv_nmos w=1u    l=0.13u
 XCRR  RRBL VSS  cap_cmim w=7.5u l=7.5u                   $ about 4 x 25 fF, less the devices
 
-* SAE buffer; the first stage's trip point sets the replica swing
-XPA1 sa1  RRBL VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNA1 sa1  RRBL VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPA2 sa2  sa1  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+* SAE buffer; the first stage's trip point sets the replica swing. The
+* devices that end the pulse use long NMOS and 0.2 um PMOS, so SAE falls
+* about 18 ns after CLK at ss. The latch reset kicks SREF, and the
+* precharge needs the rest of the low phase to restore it.
+XPA1 sa1  RRBL VDD  VDD  sg13_lv_pmos w=2.4u  l=0.2u    $ keeps the trip point of the 0.13 um pair
+XNA1 sa1  RRBL VSS  VSS  sg13_lv_nmos w=0.3u  l=0.3u
+XPA2 sa2  sa1  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.2u
 XNA2 sa2  sa1  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 XPA3 SAE  sa2  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four latches' clock inputs
-XNA3 SAE  sa2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNA3 SAE  sa2  VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
 .ends

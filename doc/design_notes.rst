@@ -93,20 +93,16 @@ its fix. Figures name the run that showed them.
     sat behind the mux pass gate. A +20 mV input was read as -12 mV. SREF
     now sits behind an always-on copy of the bitline pass gate.
 
-4.6 No decision at ss (open)
-    With the fixes above the latch reads correctly at tt (access bench, tt,
-    14.7 ns) and its trim spans 53 to 115 mV at every corner and supply but
-    one (trimspan bench). At ss, 0 C, 0.55 V it makes no reliable decision
-    on inputs within 64 mV (trimspan and trim benches), and on a full read
-    swing Q follows RWLM by 64.3 ns, about 40 ns after SAE (access bench,
-    ss, in CI). The
-    input pair runs near threshold once kickback has pulled its gates to
-    about 0.45 V, so both outputs sag together to about 0.4 V. There the lv
-    PMOS conducts only about 20 nA at a gate drive of 0.35 V, so neither the
-    cross-coupled PMOS nor the set inverter acts until an output is near
-    0 V, and the NMOS pair regenerates with a time constant of about 8 ns.
-    The attempts so far, each run with the scratch history and trim benches
-    at ss and tt:
+4.6 No decision at ss
+    At ss, 0 C, 0.55 V the first cut made no reliable decision on inputs
+    within 64 mV, and on a full read swing Q followed RWLM by 65.5 ns, about
+    40 ns after SAE (access bench, ss). Kickback pulls the input gates to
+    about 0.45 V, so both outputs sag together to about 0.4 V. There the
+    0.13 um tail and cross-coupled NMOS carry a quarter of the current of a
+    0.3 um device, and the lv PMOS conducts about 20 nA at a gate drive of
+    0.35 V, so regeneration ran with a time constant of about 8 ns. The
+    attempts before the fix, each run with the scratch history and trim
+    benches at ss and tt:
 
     a. the first cut, without drain reset (Section 4.2);
     b. a double-tail latch with a PMOS tail, which never decided Q = 1 at
@@ -116,9 +112,91 @@ its fix. Figures name the run that showed them.
     d. c with a second cross-coupled NMOS pair footed by SAE delayed two
        gates, which left the outputs at 0.37 V after 13 ns.
 
-    A latch whose regeneration happens while its outputs are still near
-    VDD, or a preamplifier ahead of it, is the next step. The case stays
-    open in ``signoff/pending``.
+    The tail (4/0.3 um), the cross-coupled NMOS (2/0.3 um), the set
+    inverters, the SR latch and the output buffer now use NMOS of 0.3 um and
+    PMOS of 0.2 um about five times wider. The latch then decides on a full
+    read swing at ss, and Q follows RWLM by 38.0 ns (access bench, ss, limit
+    50 ns). Near balance it is still slow (Section 4.13).
+
+4.7 Trim benches that cut SAE short
+    The trim and trimspan benches gave SAE from a bench source for 12 to
+    15 ns, where the controller's own SAE at ss lasts until the falling
+    edge. Both benches now drive sirten_ctrl as in a read (RE and DONEI high)
+    or a calibration cycle and take PCH and SAE from it. The trim bench ORs
+    a bench source into DONEI, so that the raw offset can be read while the
+    calibration controller is held in reset.
+
+4.8 Systematic offset of the input path
+    With the new latch the mid-code trip point at ss, 0.55 V lay at
+    -42.5 mV (trimspan bench, ss). SAIN carried three off pass gates, the
+    calibration switch and the stand-in gate that SREF lacked, so SREF had
+    less capacitance and took more kickback. SREF now carries off copies of
+    each, and the mid-code trip point moved to -5.1 mV.
+
+4.9 Trim span at ss
+    Units of 0.9 um square (about 1.4 fF) gave a span of 22 mV at ss,
+    0.55 V once the latch decided, and 28.5 mV with the dummies of Section
+    4.8 (trimspan bench, ss). The 0.3 um devices add capacitance on the
+    outputs, which dilutes each unit. The units are now 1.3 um square
+    (about 2.7 fF), which gives 46.5 mV on the lower side and 62.5 mV on
+    the upper side at ss, 0.55 V, and read access kept its margin
+    (38.8 ns at ss).
+
+4.10 Calibration unit a quarter LSB
+    The unit added while CAL is high was half a unit, but a code step moves
+    a whole unit from one output to the other, so half a unit shifted the
+    trip point by a quarter LSB and the search was not centred. It is now
+    one full unit.
+
+4.11 SREF left high by the latch reset
+    SAE ended 35 ns after the falling edge at ss, because SENSE, the first
+    SAE buffer stage and the SAE pull-down were 0.13 um NMOS with partial
+    gate drive. The latch reset then kicked both inputs up with about 15 ns
+    of precharge left. SAIN is restored by the bitline precharge, but SREF,
+    behind the VREF switch, started the next read 11 to 12 mV above VREF
+    (trim bench, ss, nominal, 0.5 um switch) and 25 to 28 mV above it in a
+    mismatch sample with a 2 um switch. Calibration, where SAIN is restored
+    through an equal switch, saw no such difference, so the read tripped
+    3.9 mV from the calibrated point at nominal. The devices that end SAE now
+    use 0.3 um NMOS and 0.2 um PMOS, and SAE falls 18 to 20 ns after the
+    falling edge. With the VREF switch and its calibration copy at 2 um,
+    SREF starts each read within 0.3 mV of VREF (trim bench, ss, sample 3).
+
+4.12 Cost of the trim bench
+    The first trim bench ran 18 transients of 1.65 us per sample (2.4 CPU
+    minutes a sample in CI). It now runs one transient per sample: the run
+    stops after each read, the bitline difference is altered and the run
+    resumes, so each step of either bisection costs one clock cycle. The
+    raw search, calibration and the residual search take about 33 cycles.
+    The XSPICE truncation tolerance is set back to 7, which left the
+    residual unchanged at ss (nominal) and cut the run from 98 to 54 s.
+    The controller and its input latches add about 250 devices, so a
+    mismatch sample takes 80 to 157 s with three runs on the machine,
+    against 144 s for the first bench in CI.
+
+4.13 Slow regeneration near balance at ss (open)
+    Near balance both outputs sag together to about 0.3 V, where the
+    cross-coupled NMOS run far below threshold, and the decision slows with
+    a time constant of about 9 ns at ss, 0.55 V. A read 3.5 mV from the trip
+    point decides 17 ns after SAE and one 1.5 mV away 25 ns after it. Inputs
+    within about 1.5 mV of the trip point make no decision before SAE falls,
+    and the SR latch keeps the previous Q. The controller's search and the
+    trim bench's bisection then take a stale decision, and the measured trip
+    points land on bisection steps (-2, -4, -8 and -12 mV). The residual
+    over ten samples at ss was 0.1 to 12.1 mV, three of them above the 5 mV
+    limit, and the raw sigma 3.0 mV (trim bench, ss, 10 samples). The raw
+    figures carry the same stale decisions. The attempts so far:
+
+    a. 0.3 um regenerating NMOS with units of 1.4 fF: span 22 to 28.5 mV at
+       ss, 0.55 V (Section 4.9);
+    b. units of 2.7 fF: span 46 mV at ss, but the output load sets the
+       9 ns time constant;
+    c. b with SREF restored before each read (Section 4.11): the history is
+       gone, the stale decisions near balance remain.
+
+    A small preamplifier ahead of the latch, which would carry the trim and
+    keep the regenerating outputs light, or a latch that regenerates while
+    its outputs are still near VDD, is the next step.
 
 5. Simulation
 =============
