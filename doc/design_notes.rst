@@ -138,9 +138,11 @@ its fix. Figures name the run that showed them.
     0.55 V once the latch decided, and 28.5 mV with the dummies of Section
     4.8 (trimspan bench, ss). The 0.3 um devices add capacitance on the
     outputs, which dilutes each unit. The units are now 1.3 um square
-    (about 2.7 fF), which gives 46.5 mV on the lower side and 62.5 mV on
-    the upper side at ss, 0.55 V, and read access kept its margin
-    (38.8 ns at ss).
+    (about 2.7 fF). With the later fixes of Sections 4.10 and 4.11 the span
+    is 46.75 mV at ss, 0.55 V (lower side, 89.25 mV upper, mid-code trip
+    -3.1 mV) and 61.5 to 193.75 mV at the other nine points (trimspan
+    bench, all corners). At most points code 0 trips beyond the +256 mV
+    search range, so the span there is the lower side.
 
 4.10 Calibration unit a quarter LSB
     The unit added while CAL is high was half a unit, but a code step moves
