@@ -200,6 +200,12 @@ its fix. Figures name the run that showed them.
     keep the regenerating outputs light, or a latch that regenerates while
     its outputs are still near VDD, is the next step.
 
+4.14 No search at ff and fs (open)
+    In three mismatch samples each at ff (0.75 V and 0.55 V) and fs, every
+    search ended at code 8 (1000) and the residual equalled the raw offset,
+    7 to 20 mV (trim bench, ff and fs, samples 1 to 3). The cause has not
+    been traced yet.
+
 5. Simulation
 =============
 
