@@ -223,8 +223,8 @@ def stimulus(name):
                  f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     lines.append("Rpin_clk src_clk clk 2k")
     lines.append("")
-    lines.append("* initial cell states")
-    lines += state_lines(initial_state(name), ARRAY)
+    lines.append("* initial states of the cells that the run reads or disturbs")
+    lines += state_lines(touched_state(name), ARRAY)
     lines.append("")
     lines.append("* RWLM fall of every read")
     for number, read in enumerate(expected_reads(name)):
@@ -240,9 +240,19 @@ def stimulus(name):
     return "\n".join(lines) + "\n"
 
 
+def touched_state(name):
+    """Initial states of the rows that the sequence writes or reads.
+
+    A write half-selects every cell of its row, so the whole row is set. Each
+    .ic value slows the initial solution, and the other rows are never seen.
+    """
+    rows = {access.row for access in SEQUENCES[name]()}
+    return {(row, col): bit for (row, col), bit in initial_state(name).items() if row in rows}
+
+
 def state_lines(state, array):
-    return [f".ic v({array}.xr{row}c{col}.q)={{{bit}*vdd}} v({array}.xr{row}c{col}.qb)={{{1 - bit}*vdd}}"
-            for (row, col), bit in sorted(state.items())]
+    """One .ic per cell, on q, which holds the cell as well as both nodes do at half the cost."""
+    return [f".ic v({array}.xr{row}c{col}.q)={{{bit}*vdd}}" for (row, col), bit in sorted(state.items())]
 
 
 def core_state(name):

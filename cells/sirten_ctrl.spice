@@ -6,20 +6,26 @@
 * ----------------------------------------------------------------------------
 * Transparent latch, open while G is high
 * ----------------------------------------------------------------------------
+* Every node is driven in both phases: the pin sees one static inverter, and
+* the storage node x is fed through one of two transmission gates.
 .subckt sirten_ctrl_latch D G GB Q QB VDD VSS
-* input clocked inverter
-XP1  p1   D    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ 2:1 over the nmos at 0.55 V
-XP2  QB   GB   p1   VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN2  QB   G    n1   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN1  n1   D    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-* output inverter
-XP3  Q    QB   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN3  Q    QB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-* keeper, weak so the input stage wins while open
-XP4  p4   Q    VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
-XP5  QB   G    p4   VDD  sg13_lv_pmos w=0.15u l=0.13u
-XN5  QB   GB   n5   VSS  sg13_lv_nmos w=0.15u l=0.13u
-XN4  n5   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+* pin buffer
+XPB  db   D    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ 2:1 over the nmos at 0.55 V
+XNB  db   D    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* input gate
+XNT1 x    G    db   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPT1 x    GB   db   VDD  sg13_lv_pmos w=0.6u  l=0.13u
+
+* forward and feedback inverters
+XPF  Q    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNF  Q    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPK  QB   Q    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ also drives QB's own loads
+XNK  QB   Q    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+
+* feedback gate, on while shut
+XNT2 x    GB   QB   VSS  sg13_lv_nmos w=0.15u l=0.13u   $ holds x only, never fights the input gate
+XPT2 x    G    QB   VDD  sg13_lv_pmos w=0.3u  l=0.13u
 .ends
 
 .subckt sirten_ctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
@@ -33,18 +39,25 @@ XN4  n5   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four mux switches and wire
 XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
-* Delayed clock for the latch reopen. The long channel keeps the latches shut
-* until WCOL, WEN and the word enables have returned after the falling edge.
-XPCD CLKD CLKB VDD  VDD  sg13_lv_pmos w=0.3u  l=1.5u    $ slow on purpose, about 4 gate delays
-XNCD CLKD CLKB VSS  VSS  sg13_lv_nmos w=0.15u l=1.5u
+* Delayed clock for the latch reopen, so the latches stay shut until WCOL,
+* WEN and the word enables have returned after the falling edge. The long
+* device sits below a short switch with its gate on VDD, so the CLKB edge
+* reaches CLKD only through the short device and can't lift it above VDD.
+XPCD CLKD CLKB VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
+XNCD CLKD CLKB ncd  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XNCR ncd  VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=1.5u    $ slow on purpose, about 4 gate delays
 
-* latch enable G = NOR(CLK, CLKD): closes one gate after the rising edge
+* gn = NOR(CLK, CLKD): closes the latches one gate after the rising edge
 XPG1 pg   CLK  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ two-high stack
-XPG2 G    CLKD pg   VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNG1 G    CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XNG2 G    CLKD VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XPGB GB   G    VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives 14 latches
-XNGB GB   G    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPG2 gn   CLKD pg   VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNG1 gn   CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XNG2 gn   CLKD VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+
+* sharp G and GB for the 14 latches' transmission gates
+XPGB GB   gn   VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ 14 latches, both edges within a nanosecond at ss
+XNGB GB   gn   VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u
+XPGG G    GB   VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
+XNGG G    GB   VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Input latches

@@ -453,3 +453,64 @@ its fix. Figures name the run that showed them.
     not traced; the sense latch makes no small-signal decision at ss
     (Section 4.6, DR12), and its read access there (65.5 ns) is past the
     read check's sampling point, 60 ns after the RWLM fall.
+
+5.17 Input latches and reopen delay with every node driven
+    The stops of Sections 5.9 and 5.15 came at latch reopen and named an
+    address pin, which drove only the clocked inverters of the input
+    latches, whose stack nodes float while the latch is shut. Each input
+    latch of ``sirten_ctrl`` is now a static inverter on the pin, a
+    transmission gate into the storage node, forward and feedback inverters,
+    and a feedback transmission gate that is on only while the latch is
+    shut, so no node floats in either phase and the two gates never fight.
+    It keeps 10 transistors. The reopen delay keeps its 1.5 um long NMOS,
+    now with its gate on VDD below a short switch driven by CLKB, so the
+    CLKB edge reaches CLKD only through short devices. G and GB are two
+    sharp inverters after the NOR of CLK and CLKD. The controller grew from
+    201 to 204 transistors and the macro from 3,821 to 3,824.
+
+    The delay from the CLK fall to the G rise, with the controller alone
+    (ngspice, 2 kOhm pins, 30 fF on WEN), is given in the following table.
+    The first cut's CLKD reached only 0.28 V in the high phase at ss, so
+    there the latches reopened before WEN had fallen.
+
+    ======  ==================  ================  ==============  ==============
+    Corner  WEN fall, ns        G rise before     G rise now      CLKD max now
+    ======  ==================  ================  ==============  ==============
+    tt      3.0                 3.4               6.4             0.613 V
+    ss      9.2                 8.1               20.5            0.637 V
+    ff      0.8                 1.1               1.2             0.767 V
+    ======  ==================  ================  ==============  ==============
+
+    CLKD still rises 63 mV above the supply at tt (0.80 V before), since
+    the short switch couples the CLKB edge. Halving the switch widths gave
+    0.589 V and was not kept, because the runs below had started.
+
+    Every run below is ngspice on a 22-cycle copy of the pattern deck
+    (calibration, two opposite writes and their two reads, one with its
+    pins changed 5 ns after the rising edge), built from the cells as
+    ``signoff sim`` writes them, with the initial state set on row 0 only.
+
+    =============================================  ======  ==========  ==========  =======================
+    Setting                                        Point   Iterations  Per cycle   Result
+    =============================================  ======  ==========  ==========  =======================
+    first cut, benches' own (gear, 2 ns)           tt      14,367      653         0 bit errors
+    first cut, trap, reltol 2e-3, 10 ns, xtrtol 7  tt      --          --          stopped at 1.7086 us
+    benches' own                                   tt      15,386      699         0 bit errors
+    trap, reltol 2e-3, 10 ns, xtrtol 7             tt      --          --          stopped at 1.9129 us
+    trap, 10 ns, xtrtol 7                          tt      --          --          stopped at 1.7104 us
+    gear, reltol 2e-3, 2 ns                        tt      12,096      550         0 bit errors
+    gear, 2 ns, xtrtol 7                           tt      8,735       397         0 bit errors
+    =============================================  ======  ==========  ==========  =======================
+
+    Trap still stops after the new latches, so the floating stack nodes
+    were not the whole cause. Gear with ``xtrtol=7`` at the decks' 2 ns
+    step is the cheapest setting that ran through.
+
+5.18 Fewer initial conditions
+    The macro decks set every cell on both nodes, 512 ``.ic`` values, and
+    each one slows every iteration of the initial solution. The stimulus
+    now sets q only, and only on the rows that the sequence writes or
+    reads, since a write half-selects its whole row: 80 values for the
+    function run and 256 for the pattern. The core benches keep every cell
+    on q alone (256 values), because their leakage and half-select figures
+    depend on the whole array.
