@@ -7,7 +7,7 @@ CONFIG  := signoff/sirten.toml
 
 .PHONY: all stim logic test function signoff clean
 
-all: cosim stim
+all: cosim stim layout
 
 include mk/*.mk
 

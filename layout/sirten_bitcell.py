@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sirten_bitcell.py    draws the 10T cell in SG13G2
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+METAL2  = (10, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+NWELL   = (31, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# ----------------------------------------------------------------------------
+# Cell frame and tracks, in um
+# ----------------------------------------------------------------------------
+# x is drawn about the cell centre and shifted by HALF_WIDTH at the end.
+HALF_WIDTH = 2.75
+WIDTH      = 2 * HALF_WIDTH
+HEIGHT     = 6.86
+
+CONTACT = 0.16
+VIA     = 0.19
+
+# M2 columns
+WBL_X   = -2.48
+WBLB_X  = 2.48
+WCOL_X  = -0.86
+RBL_X   = 0.86
+RWLM_X  = 1.74
+
+# M3 rows: the four RWLM tracks are drawn by the array over the stub
+RWL_Y        = (0.525, 0.825)
+RWLM_TRACKS  = [(1.085, 1.295), (1.515, 1.725), (1.945, 2.155), (2.375, 2.585)]
+RWLM_STUB_Y  = (1.045, 2.625)
+WCOL_Y       = (2.835, 3.135)
+WWL_Y        = (3.345, 3.645)
+
+# Devices
+PASS_BOTTOM  = 3.72
+PASS_TOP     = 4.92
+PULLDOWN_W   = 0.30
+READ_Y       = (0.90, 1.90)
+PMOS_BOTTOM  = 5.86
+PMOS_W       = 0.15
+NWELL_BOTTOM = 5.39
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.labels = True
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.DBox(
+            min(x1, x2) + HALF_WIDTH, min(y1, y2), max(x1, x2) + HALF_WIDTH, max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, CONTACT)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+
+    def poly_contact(self, x, y):
+        self.square(GATPOLY, x, y, 0.30)
+        self.contact(x, y)
+        self.square(METAL1, x, y, 0.30)
+
+    def stack_to_m3(self, x, y):
+        # Keep every M2 landing at 0.15 um2 or more (Mn.d).
+        self.via1(x, y)
+        self.box(METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        self.via2(x, y)
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        if not self.labels:
+            return
+        self.box(PIN[layer], x1, y1, x2, y2)
+        index = self.layout.layer(*TEXT[layer])
+        centre = db.DPoint((x1 + x2) / 2 + HALF_WIDTH, (y1 + y2) / 2)
+        self.cell.shapes(index).insert(db.DText(name, db.DTrans(centre)))
+
+
+def draw(layout, name="sirten_bitcell", labels=True):
+    cell = layout.create_cell(name)
+    d = Drawing(layout, cell)
+    d.labels = labels
+    h = HEIGHT
+    yn0, yn1 = PASS_BOTTOM, PASS_TOP
+    yp0, yp1 = PMOS_BOTTOM, PMOS_BOTTOM + PMOS_W
+
+    # ------------------------------------------------------------------------
+    # Substrate and well ties
+    # ------------------------------------------------------------------------
+    # Tie contacts sit 0.19 um from the cell edge, so that they keep their
+    # spacing to the contacts of the mirrored row next door.
+    d.box(ACTIV, -HALF_WIDTH, 0, HALF_WIDTH, 0.34)
+    d.box(PSD, -HALF_WIDTH - 0.03, -0.03, HALF_WIDTH + 0.03, 0.37)
+    d.box(METAL1, -HALF_WIDTH, 0, HALF_WIDTH, 0.30)
+    d.box(ACTIV, -HALF_WIDTH, h - 0.34, HALF_WIDTH, h)
+    d.box(METAL1, -HALF_WIDTH, h - 0.30, HALF_WIDTH, h)
+    d.box(NWELL, -HALF_WIDTH - 0.24, NWELL_BOTTOM, HALF_WIDTH + 0.24, h + 0.24)
+    for k in range(-6, 7):
+        d.contact(0.42 * k, 0.19)
+        d.contact(0.42 * k, h - 0.19)
+
+    # ------------------------------------------------------------------------
+    # Write and latch NMOS, mirrored about the centre
+    # ------------------------------------------------------------------------
+    d.box(ACTIV, -1.32, yn1 - PULLDOWN_W, 1.32, yn1)
+    d.box(ACTIV, -0.15, yn1 - 0.46, 0.15, yn1)
+    d.contact(0, yn1 - 0.31)
+    d.box(METAL1, -0.13, 0, 0.13, yn1 - 0.31 + 0.08)
+    for side in (-1, 1):
+        d.box(ACTIV, side * 1.32, yn0, side * 2.63, yn1)
+
+        # gates: pull-down, row pass, column pass
+        d.box(GATPOLY, side * 1.10, READ_Y[0] - 0.18, side * 1.23, yn1 + 0.08)
+        d.box(GATPOLY, side * 1.67, WWL_Y[0], side * 1.80, yn1 + 0.18)
+        d.box(GATPOLY, side * 2.15, WCOL_Y[0], side * 2.28, yn1 + 0.18)
+
+        # storage node and bitline contacts
+        for y in (yn0 + 0.15, yn0 + 0.60, yn0 + 1.05):
+            d.contact(side * 2.48, y)
+            d.via1(side * 2.48, y)
+        d.box(METAL1, side * 2.35, yn0 + 0.005, side * 2.61, yn0 + 1.195)
+
+        # The storage node takes two contacts, so that its M1 stays clear of
+        # the row gate's landing below the active.
+        for y in (yn0 + 0.60, yn0 + 1.05):
+            d.contact(side * 1.47, y)
+        d.box(METAL1, side * 1.34, yn0 + 0.52, side * 1.60, yp0 + 0.23)
+
+        # row and column gate contacts up to M3
+        d.poly_contact(side * 1.735, sum(WWL_Y) / 2)
+        d.stack_to_m3(side * 1.735, sum(WWL_Y) / 2)
+        d.poly_contact(side * 2.215, sum(WCOL_Y) / 2)
+        d.box(METAL1, side * 1.35, WCOL_Y[0], side * 2.365, WCOL_Y[1])
+        d.stack_to_m3(side * 1.50, sum(WCOL_Y) / 2)
+
+    # ------------------------------------------------------------------------
+    # Pull-ups, gates on the storage nodes' wide poly
+    # ------------------------------------------------------------------------
+    # The pull-down and pull-up of each side share one poly, narrow over the
+    # NMOS and 1 um long over the PMOS; the wide part starts 0.08 um above the
+    # NMOS active so that the pull-down keeps its 0.13 um length.
+    d.box(ACTIV, -1.62, yp0, 1.62, yp1)
+    for x in (-1.47, 0, 1.47):
+        d.box(ACTIV, x - 0.15, yp0, x + 0.15, yp0 + 0.30)
+        d.contact(x, yp0 + 0.15)
+    d.box(PSD, -1.80, yp0 - 0.30, 1.80, yp0 + 0.48)
+    d.box(METAL1, -0.13, yp0 + 0.07, 0.13, h)
+    for side in (-1, 1):
+        d.box(GATPOLY, side * 0.23, yn1 + 0.08, side * 1.23, yp1 + 0.18)
+
+    # ------------------------------------------------------------------------
+    # Cross-coupling in the gap
+    # ------------------------------------------------------------------------
+    q_y, qb_y = yn1 + 0.23, yn1 + 0.67
+    d.contact(0.38, q_y)
+    d.box(METAL1, -1.60, q_y - 0.13, 0.51, q_y + 0.13)
+    d.contact(-0.38, qb_y)
+    d.box(METAL1, -0.51, qb_y - 0.13, 1.60, qb_y + 0.13)
+
+    # ------------------------------------------------------------------------
+    # Read stack: RBL, data gate on q, word gate on RWL, RWLM
+    # ------------------------------------------------------------------------
+    d.box(ACTIV, 0.71, READ_Y[0], 1.89, READ_Y[1])
+    d.box(GATPOLY, 1.41, RWL_Y[0], 1.54, READ_Y[1] + 0.18)
+    d.box(GATPOLY, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
+    d.contact(1.56, sum(RWL_Y) / 2)
+    d.box(METAL1, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
+    d.stack_to_m3(1.56, sum(RWL_Y) / 2)
+    for y in (1.05, 1.39, 1.73):
+        d.contact(RBL_X, y)
+    for y in (1.05, 1.73):
+        d.via1(RBL_X, y)
+    d.box(METAL1, RBL_X - 0.13, 0.90, RBL_X + 0.13, 1.88)
+    for y in (1.18, 1.63):
+        d.contact(RWLM_X, y)
+        d.via1(RWLM_X, y)
+    d.box(METAL1, RWLM_X - 0.13, 1.035, RWLM_X + 0.13, 1.775)
+
+    # ------------------------------------------------------------------------
+    # Routing layers and ports
+    # ------------------------------------------------------------------------
+    for x, net in ((WBL_X, "WBL"), (WBLB_X, "WBLB"), (RBL_X, "RBL"), (WCOL_X, "WCOL")):
+        d.box(METAL2, x - 0.15, 0, x + 0.15, h)
+        d.pin(METAL2, net, x - 0.15, h - 0.60, x + 0.15, h)
+    d.box(METAL2, RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
+    d.pin(METAL2, "RWLM", RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
+    d.via2(WCOL_X, sum(WCOL_Y) / 2)
+    d.box(METAL3, -1.75, WCOL_Y[0], 1.75, WCOL_Y[1])
+    for y, net in ((WWL_Y, "WWL"), (RWL_Y, "RWL")):
+        d.box(METAL3, -HALF_WIDTH, y[0], HALF_WIDTH, y[1])
+        d.pin(METAL3, net, -HALF_WIDTH, y[0], -HALF_WIDTH + 0.60, y[1])
+    d.pin(METAL1, "VSS", -HALF_WIDTH, 0, -HALF_WIDTH + 0.60, 0.30)
+    d.pin(METAL1, "VDD", -HALF_WIDTH, h - 0.30, -HALF_WIDTH + 0.60, h)
+    return cell
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sirten_bitcell.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
