@@ -7,7 +7,7 @@ CONFIG  := signoff/sirten.toml
 
 .PHONY: all stim offsets logic test function crossings signoff clean
 
-all: cosim stim offsets
+all: cosim stim offsets layout
 
 include mk/*.mk
 
