@@ -590,7 +590,14 @@ its fix. Figures name the run that showed them.
 
     Trap still stops after the new latches, so the floating stack nodes
     were not the whole cause. Gear with ``xtrtol=7`` at the decks' 2 ns
-    step is the cheapest setting that ran through.
+    step is the cheapest setting that ran through the 22-cycle copy, at
+    tt and also at ss (7,271 iterations, 331 per cycle, 4 bit errors) and
+    sf (8,266, 376 per cycle, 0 bit errors). A whole pattern run at tt,
+    0.55 V with it stopped with 'timestep too small' at 4.9155 us, so the
+    benches keep ``trtol`` 1. With their own settings the copy costs about
+    699 iterations per cycle, about 41 minutes for a whole pattern run at
+    21 ms an iteration, against the 27-minute bound. No whole pattern run
+    was made with the new latches.
 
 5.18 Fewer initial conditions
     The macro decks set every cell on both nodes, 512 ``.ic`` values, and
@@ -600,3 +607,28 @@ its fix. Figures name the run that showed them.
     function run and 256 for the pattern. The core benches keep every cell
     on q alone (256 values), because their leakage and half-select figures
     depend on the whole array.
+
+5.19 Trial codes that change just before SAE
+    The controller applied each trial code on the rising edge that starts
+    the cycle whose decision it then used, which at ff left the trim
+    settling a fraction of a nanosecond before SAE (Section 5.16). A hold
+    cycle now follows every code change, so a decision is taken only on a
+    code that has been still for a whole cycle, and calibration ends 11
+    rising edges after reset release instead of 8. The latch model of the
+    controller's testbench decides wrongly in a cycle whose code changed at
+    its rising edge; the old controller fails that testbench with 36
+    failures (``make logic``), and the new one passes it. The first access
+    of the macro decks moved from cycle 14 to 17.
+
+5.20 Trim wiring
+    No macro bench had mismatch and the trim bench used one latch, so TRIM
+    or decision wires crossed between latches passed every row. The
+    offsets bench calibrates a copy of the macro whose latches carry
+    planted offsets of +30, -30, +10 and -10 mV (latches 0 to 3), made by
+    ``benches/offsets.py`` from the committed netlists, and counts the
+    neighbours in offset order whose codes do not rise. At tt the codes
+    were 7, 3, 6 and 5 and no pair was out of order (``signoff sim
+    signoff/sirten.toml offsets --corner tt``, 22,302 iterations). A copy
+    with the trim words of latches 0 and 1 crossed in the core ended at
+    codes 0, 7, 6 and 5, two pairs out of order, so the row failed; that
+    copy is the planted fault ``crossed_trim_wires``.

@@ -109,44 +109,46 @@ in the following table.
      - The trim benches give SAE from a bench source for 12 to 15 ns, where
        the real SAE at ss is 45 ns wide.
      - high
-     - Not yet made. Both benches are to take SAE from ``sirten_ctrl``.
-     - ``trimspan`` and ``trim`` at ss, open in ``signoff/pending``.
+     - Both benches take SAE and PCH from ``sirten_ctrl``; the trim bench
+       runs its raw search, calibration and residual search in one
+       transient.
+     - ``trimspan`` at every corner and both supplies, ``trim`` at ss
+       (design notes, Sections 4.7 to 4.12).
    * - DR10
      - The trip point through the read mux lies about 49 mV below that on
        ideal sources at ss.
      - high
-     - Not yet made. SREF is to see exact dummies of every device on SAIN.
-     - ``trimspan`` with the mid-code trip printed, open.
+     - SREF carries off copies of the other pass gates, the calibration
+       switch and the stand-in gate; the mid-code trip at ss moved from
+       -42.5 to about -3 mV.
+     - ``trimspan`` prints ``mid_trip_mv`` at every point.
    * - DR11
      - A trim code switched in the cycle of its own decision trips at
        +63.5 mV at ff, 0.75 V, where the static code trips at -8.5 mV.
      - high
-     - Not yet made. No trim change in a cycle whose decision is used.
-     - Residual-offset rows at ff and fs, not built yet. The function deck
-       at ff, 0.75 V, run outside CI, shows the fault in the whole macro:
-       every trim bit changed 0.22 to 0.35 ns before SAE, calibration
-       ended at code 3, and every word read 1111 (design notes, Section
-       5.16). The pattern row at ff will fail until the fix is made.
+     - A hold cycle follows every code change, so no decision is used
+       from a cycle whose code changed (design notes, Section 5.19).
+     - The controller's testbench latch decides wrongly in such a cycle
+       (logic_bench; the old controller fails with 36 failures); the
+       project's row ``offset_calibrated_fast`` (trim at ff and fs, 3
+       samples) is open, since every search there ended at code 1000
+       (design notes, Section 4.14).
    * - DR12
      - Minimum-length NMOS at ss, 0 C give a quarter of the current of
        0.3 um devices, so the latch makes no decision.
      - high
-     - Not yet made. Lengths of the plan, Section 5.
-     - read_access, trim_span and offset_calibrated at ss, open.
+     - Every regenerating or switching NMOS of the latch at 0.3 um, its
+       PMOS at 0.2 um about five times as wide.
+     - read_access at ss (37.99 ns in ``signoff sim`` on the sense
+       branch), trim_span at every point, offset_calibrated at ss (open).
    * - DR13
      - Every bench ran its transient twice, on the slow solver at a tight
        ``reltol``.
      - high
      - ``quit`` in every control block, KLU, the default ``reltol`` in the
        whole-macro benches only, pin wire loads, and a periphery cut of
-       116 transistors (design notes, Section 5.14). The pattern budget is
-       not met: ``trtol`` above 1, trap and a looser ``reltol`` stop runs
-       with 'timestep too small', the controller's bridges cost no
-       iterations, and with the controller replaced by sources the same
-       stops name an address pin (Sections 5.9 and 5.15).
-     - ``function`` prints ``newton_per_cycle`` (731.5 at tt in the
-       clean-clone CI run of commit 6f83258, 725.3 in that of commit
-       6add44f after the periphery cut); the pattern rows stay in
+       116 transistors (design notes, Section 5.14).
+     - ``function`` prints ``newton_per_cycle``; the pattern rows stay in
        ``signoff/pending``.
    * - DR14
      - Row-major pattern reads repeat the expected word at 15 row
@@ -155,7 +157,47 @@ in the following table.
      - Reads alternate between checkerboard values, and every third
        access changes its pins 5 ns after the rising edge.
      - ``tests/test_sequence.py``; the ``pattern`` bench at every corner
-       once its run fits CI.
+       once its run fits CI (open).
+   * - DR15
+     - A pattern run costs about 725 iterations per cycle, 41 minutes, so
+       CI cannot hold all 15 runs.
+     - high
+     - Not met. The input latches and initial conditions were changed
+       (DR16, DR17); with the benches' own settings a 22-cycle copy still
+       costs about 699 iterations per cycle.
+     - Design notes, Section 5.17; ``pattern`` stays in
+       ``signoff/pending``.
+   * - DR16
+     - 512 ``.ic`` values slow every initial solution.
+     - medium
+     - One ``.ic`` per cell on q, only on the rows a macro run touches (80
+       for function, 256 for pattern).
+     - ``tests/test_sequence.py`` counts the values; the initial solution
+       time was not measured apart.
+   * - DR17
+     - The cheaper solver settings stop where the input latches' nodes
+       float or overshoot.
+     - high
+     - Input latches with every node driven in both phases and a reopen
+       delay whose long device is kept off CLKD. Trap still stops, and
+       gear with ``xtrtol=7`` stopped a whole pattern run at 4.9155 us, so
+       the benches keep their settings.
+     - Design notes, Section 5.17 (three of the fifteen points run on a
+       22-cycle copy).
+   * - DR18
+     - The sense latch is still the first cut at ss, and every word reads
+       1111 there.
+     - high
+     - As DR12, with 2.7 fF trim units and SAE ended sooner at ss.
+     - read_access and trim_span met outside CI; offset_calibrated at ss
+       open at 12.1 mV over 10 samples (design notes, Section 4.13); no
+       whole-macro run at ss since.
+   * - DR19
+     - The trim bench is the costliest bench in CI and cuts SAE short.
+     - medium
+     - SAE from ``sirten_ctrl`` and one transient per sample, about 100 s
+       of CPU time per sample against 144 s before.
+     - ``trim`` at ss in CI.
 
 2. Later cases
 ==============
@@ -178,9 +220,12 @@ reading the plan; the others came from simulation of the first cut.
        bench uses one latch. Raw offsets of +16 and -16 mV would end near
        32 mV.
      - high
-     - A test copy of the core with four different known latch offsets, its
-       final codes checked against the offsets.
-     - Not built yet, listed in ``signoff/pending`` as ``crossed-trim-wires``.
+     - A test copy of the macro with four different planted latch offsets,
+       whose final codes must rise with the offsets (design notes, Section
+       5.20).
+     - The project's row ``trim_wiring`` (offsets bench, tt); the planted
+       fault ``crossed_trim_wires`` swaps the trim words of latches 0 and
+       1 and fails it with two pairs out of order.
    * - R2
      - The latch's input-pair drains had no reset, so each decision started
        from the last one. At ss, 0 C the first cut repeated its previous
