@@ -453,3 +453,77 @@ its fix. Figures name the run that showed them.
     not traced; the sense latch makes no small-signal decision at ss
     (Section 4.6, DR12), and its read access there (65.5 ns) is past the
     read check's sampling point, 60 ns after the RWLM fall.
+
+6. Layout
+=========
+
+The cell is drawn in plain shapes under the kit's ordinary rules. The two
+write sides are mirrored about the cell's centre line, and the read stack
+sits below the qb-side pass gates on the poly that gates the qb-side
+inverter (node q). Rows are mirrored in y, so that neighbouring rows share
+their supply rails, ties and NWell. Each row carries WWL, RWL and four RWLM
+tracks on Metal3, and each column WBL, WBLB, RBL and WCOL on Metal2. The
+array drops one Via2 per cell onto the RWLM track of its word, and joins
+the WCOL columns of each word on four Metal3 straps below row 0. The drawn
+sizes are given in the following table.
+
+============================  ==================  ===========
+Item                          Size                Area
+============================  ==================  ===========
+Cell pitch                    5.50 x 6.86 um      37.7 um2
+Cell bounding box             with well overhang  42.6 um2
+Array bounding box            with edge straps    10,157 um2
+RBL0 capacitance, extracted   32.7 fF at tt
+============================  ==================  ===========
+
+6.1 Contacts at the active edge
+    The first cut placed the lowest bitline and storage-node contacts
+    0.09 um above the pass-gate active, which broke the contact enclosure
+    (Cnt.c) and brought them within 0.11 um of the row gate's landing
+    (Cnt.f, M1.b). The contacts were moved to 0.15 um, and the storage
+    node keeps two contacts, so that its Metal1 stays clear of that
+    landing.
+
+6.2 PMOS select too short below the gates
+    The pSD shape enclosed the 0.15 um wide pull-up gates by 0.18 um on
+    the NMOS side, where the kit asks for 0.30 um (pSD.i). It now reaches
+    0.30 um below the PMOS active.
+
+6.3 Stacked vias on the read bitline
+    Via1 stacked on each of the three RBL contacts stood 0.15 um apart
+    (V1.b asks 0.22 um). Only the outer two contacts carry a via.
+
+6.4 Tie contacts of mirrored rows
+    The cell alone was clean, but the tiled array gave 3,120 Cont spacing
+    errors (Cnt.b): the tie contacts of two mirrored rows faced each other
+    0.14 um apart across the shared rail. The ties were made 0.34 um tall
+    with their contacts 0.19 um from the cell edge, which raised the cell
+    pitch from 6.82 to 6.86 um.
+
+6.5 Word column straps
+    The four WCOL straps on a 0.5 um pitch were 0.20 um apart (M3.b asks
+    0.21 um). They now sit on a 0.55 um pitch.
+
+6.6 Array LVS without the cell
+    The array's LVS stopped because its schematic instantiates the cell,
+    whose subcircuit lives in its own file. The array's configuration
+    lists the cell too.
+
+6.7 Read bitline capacitance (open)
+    RBL0 of the extracted array measures 32.7 fF at tt between 50 and
+    250 mV below VDD, against the 25 fF that the sensing budget assumes
+    (architecture, Section 5) and the 30 fF bound of the array's row. The
+    cell is 6.86 um tall because the four RWLM tracks of its row pass
+    through it, so a column is 110 um long. A shorter cell, with the RWLM
+    tracks over the storage nodes on Metal4, is the likely fix.
+
+6.8 Cell states in the extracted array (open)
+    A listed array with a layout replaces the decks' own array, but the
+    extracted netlist is flat, so a cell's storage node is named
+    ``xr0c0_q`` inside the array, not ``xr0c0.q``. The ``.ic`` lines
+    written for the macro benches then fail with '.ic syntax error'. With
+    the names rewritten by hand, the half-select run at tt, 0.55 V on the
+    extracted array met its row (1.89 mV) in 6.2 minutes, against 1.73 mV
+    in 5.8 minutes on the schematic array without wire loads. The whole
+    extracted array (2,560 transistors and about 19,000 capacitors) costs
+    about 7% more time, so no part of it needs to stay a schematic.

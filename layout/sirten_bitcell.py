@@ -42,7 +42,7 @@ WCOL_X  = -0.86
 RBL_X   = 0.86
 RWLM_X  = 1.74
 
-# M3 rows: the four RWLM tracks are drawn by the array over the stub
+# M3 rows, with the four RWLM tracks drawn by the array over the stub
 RWL_Y        = (0.525, 0.825)
 RWLM_TRACKS  = [(1.085, 1.295), (1.515, 1.725), (1.945, 2.155), (2.375, 2.585)]
 RWLM_STUB_Y  = (1.045, 2.625)
@@ -88,7 +88,7 @@ class Drawing:
         self.square(METAL1, x, y, 0.30)
 
     def stack_to_m3(self, x, y):
-        # Keep every M2 landing at 0.15 um2 or more (Mn.d).
+        # Every M2 landing is 0.5 x 0.3 um to meet the 0.144 um2 minimum (Mn.d).
         self.via1(x, y)
         self.box(METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
         self.via2(x, y)
@@ -136,6 +136,8 @@ def draw(layout, name="sirten_bitcell", labels=True):
         d.box(ACTIV, side * 1.32, yn0, side * 2.63, yn1)
 
         # gates: pull-down, row pass, column pass
+        # Both pull-down polys run down past the read stack, where only the
+        # q poly gates a device, so that q and qb carry the same poly.
         d.box(GATPOLY, side * 1.10, READ_Y[0] - 0.18, side * 1.23, yn1 + 0.08)
         d.box(GATPOLY, side * 1.67, WWL_Y[0], side * 1.80, yn1 + 0.18)
         d.box(GATPOLY, side * 2.15, WCOL_Y[0], side * 2.28, yn1 + 0.18)
