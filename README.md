@@ -36,34 +36,38 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 ## 2. Results
 
-The table gives every row of the specification with the run that made its figure. All figures come from the schematic with estimated wire loads, since no block is drawn yet. A figure that misses its limit stays in `signoff/pending` with its reason.
+The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every figure comes from the schematic, with the cell extracted from its layout (capacitance only) and tiled in the schematic array, whose estimated wire loads were removed once the array was drawn; the drawn array itself is simulated only in its own configuration. No figure comes from a model yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-The figures come from `signoff run signoff/sirten.toml` in a clean-clone run of `.ci/run` on commit 6add44f, after the periphery cut (design notes, Section 5.14): 52.7 minutes on 8 cores and about 301 CPU minutes, with one other simulation on the machine for its first 10 minutes; the commits after it change only documentation and the wording of pending reasons. Every figure of a core or macro bench made before the array's supply was mended (design notes, Section 5.13) is void, because the array had no supply. The pattern and cal_cycles figures come from two runs of the pattern bench at tt, 0.55 V outside CI (see the pattern row), since CI stops every pattern run at 3 minutes.
+Figures marked CI come from `signoff run` in a clean-clone run of `.ci/run` on commit 51fa23d (CI_RUN). The commits after it change documentation, comments, the line offset of the layout fault patch and pending reasons only. Figures marked outside CI come from `signoff sim` runs of single benches made while the blocks were built, named in the row.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 8 cycles | yes | function, tt, 0.55 V (725.3 Newton iterations per cycle, 11.5 minutes in CI) |
-| pattern | 0 bit errors | 0 of 260 bits at tt, 0.55 V, twice; not measured in CI | no | pattern, tt, 0.55 V, outside CI: before the periphery cut, `signoff sim` with the bench's limit raised to 150 minutes and a 1 um precharge (804 Newton iterations per cycle, 65.5 minutes with eight to ten other runs on the machine); after it, ngspice on the deck that `signoff sim` wrote, with trap and a 10 ns maximum step, which the benches do not use (562.7 iterations per cycle, 45.3 minutes with seven other runs); in CI every point is stopped at 3 minutes |
-| cal_cycles | at most 64 | 8 at tt, 0.55 V; not measured in CI | no | the same pattern run outside CI; function, tt, 0.55 V |
-| pattern_0v50 (stretch) | 0 bit errors | not measured | no | pattern, every corner, 0.5 V |
-| read_access | at most 50 ns | 65.5 ns at ss | no | access, ss, 0.55 V |
-| half_select | at most 10 mV | 4.36 mV worst (ff, 0.75 V), 0.56 to 4.36 mV over ten points | yes | halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | 63.9 mV (no small-signal decision at ss) | no | trim, ss, 0.55 V, 40 samples |
-| offset_raw (stretch) | reported | sigma 43.7 mV, inflated by searches that end at the +64 mV range limit | no | trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | up to 114.6 mV at nine points, 0 mV at ss, 0.55 V | no | trimspan, every corner, 0.55 and 0.75 V |
-| hold_margin | at least 70 mV | 170.5 mV (fs), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
-| write_margin | at least 40 mV | 75.0 mV (sf), worst corner | yes | cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma |
-| standby_leakage | at most 400 nA | 222.7 nA (whole core 846.8 nA) | yes | standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 6.67 uA | yes | active, tt, 0.6 V, 27 C |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 759.1 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| pattern | 0 bit errors | no figure; every run stopped at 3 minutes | no | CI: pattern, every corner, 0.55 and 0.75 V |
+| cal_cycles | at most 64 | no figure in CI; 11 cycles in the function run | no | CI: pattern (stopped); function, tt |
+| pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
+| read_access | at most 50 ns | 37.33 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted cell in the schematic array |
+| half_select | at most 10 mV | 3.82 mV worst (ff, 0.75 V), 0.10 to 3.82 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
+| offset_calibrated | at most 5 mV | 14.125 mV, 16 of 40 samples above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples |
+| offset_raw (stretch) | reported | sigma 5.13 mV (values sit on bisection steps, design notes, Section 4.13) | no | CI: trim, ss, 0.55 V, 40 samples |
+| trim_span | at least 40 mV | 46.75 mV worst (ss, 0.55 V) at nine points; fs, 0.75 V void ('timestep too small') | no | CI: trimspan, every corner, 0.55 and 0.75 V |
+| hold_margin | at least 70 mV | 171.1 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
+| write_margin | at least 40 mV | 74.7 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
+| standby_leakage | at most 400 nA | 222.5 nA | yes | CI: standby, ff, 0.75 V, 85 C |
+| active_current | at most 50 uA | 7.76 uA | yes | CI: active, tt, 0.6 V, 27 C |
 | model_agreement | at most 15% | not built | no | model |
 | fail_probability (stretch) | below 1e-6 | not built | no | model |
-| area (stretch) | reported | no layout yet | no | layout |
-| logic_bench | 0 failures | 0 of 18 calibrations | yes | logic (Icarus) |
-| logic_reset | 0 unknown outputs | 0 | yes | logic (Icarus) |
+| area (stretch) | reported | 10,157 um2 (cell 42.6 um2) | no limit | CI: sirten_array and sirten_bitcell configurations, drawn layout |
+| logic_bench | 0 failures | 0 of 18 calibrations | yes | CI: logic (Icarus) |
+| logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | not built | no | flow |
 | flow_violations | 0 | not built | no | flow |
+| trim_wiring (own) | 0 | 0 pairs out of order, codes 7, 3, 6, 5 | yes | CI: offsets, tt, 0.55 V |
+| offset_calibrated_fast (own) | at most 5 mV | 19.875 mV; every search ended at code 1000 | no | CI: trim, ff and fs, 3 samples each |
+| read_current (own, drawn cell) | at least 0.5 uA | 1.12 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
+| rbl_capacitance (own, drawn array) | at most 30 fF | 32.9 fF at ss | no | sirten_array configuration, extracted array, run outside CI on this commit's merge |
 
-At ss, 0 C, 0.55 V, where the lv threshold is close to the supply, the sense latch makes no reliable decision on small inputs and takes about 40 ns after SAE on a full read swing. That case is described in the design notes, Section 4.6, and it holds back the read access, calibrated offset and trim span rows. The function deck, run outside CI at the other corners, also shows that the whole macro reads every word as 1111 at ff, 0.75 V, because the controller changes a trim code just before SAE of the cycle whose decision it uses (design notes, Section 5.16), so the pattern row cannot pass at ff until that is mended.
+The latch now decides at ss and calibration no longer uses a decision from a cycle whose trim code changed (design notes, Sections 4.7 to 4.13 and 5.19), but the calibrated offset still misses at ss, where inputs within about 1.5 mV get no decision before SAE ends, and at ff and fs the search never leaves its middle code, for a reason not yet traced. A pattern run still costs about 700 Newton iterations per cycle, so CI stops it. The drawn cell and array pass DRC and LVS in their own configurations, and every bench simulates the extracted cell, but the core and macro benches keep the schematic array without wire loads (`signoff/pending`, extracted-read-path).
 
 ## 3. Use
 
@@ -92,6 +96,8 @@ The sources are laid out as in the following table.
 | `cells/` | one hand-written SPICE subcircuit per block; `sirten_array.spice` is generated by `scripts/gen_array.py` |
 | `rtl/` | the calibration controller and its d_cosim wrapper |
 | `benches/` | ngspice decks, the macro pin sequences (`sequence.py`) and the read check (`readcheck.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the models configuration with the locked limits, one analog configuration for each drawn block, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `layout/` | the KLayout scripts of the cell, the array and their plots |
+| `scripts/` | the array netlist generator and the crossings runner (`make crossings`, outside CI) |
+| `doc/` | the design review table, the design notes and the layout plots |
