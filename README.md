@@ -38,7 +38,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every figure comes from the schematic, with the cell extracted from its layout (capacitance only) and tiled in the schematic array, whose estimated wire loads were removed once the array was drawn; the drawn array itself is simulated only in its own configuration. No figure comes from a model yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-Figures marked CI come from `signoff run` in a clean-clone run of `.ci/run` on commit 51fa23d (CI_RUN). The commits after it change documentation, comments, the line offset of the layout fault patch and pending reasons only. Figures marked outside CI come from `signoff sim` runs of single benches made while the blocks were built, named in the row.
+Figures marked CI come from `signoff run` in a clean-clone run of `.ci/run` on commit 51fa23d, whose spec group took 2,408 s. That group ended in ERROR only because the trim span run at fs, 0.75 V was void, which was not yet in `signoff/pending` (it is now), and the run's faults group and drawn-block configurations had not finished when this table was written. The commits after it change documentation, comments, the line offset of the layout fault patch and pending reasons only. Figures marked outside CI come from `signoff sim` runs of single benches made while the blocks were built, named in the row.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
