@@ -41,3 +41,11 @@ def test_run_without_figure_misses_its_rows():
 def test_garbled_figure_misses_every_row():
     output = "cell ss_hot vdd=0.55: hnm_mv=nan-ish\n"
     assert crossings.summary("cell", output, BOUNDS)[1] == ["every row missed"]
+
+
+def test_reason_of_unjudged_row_is_kept():
+    output = ("halfselect x vdd=0.55: rbl_excursion_mv=0.17937\n"
+              "row half_select, not measured: rbl_excursion_mv is 0.17937 against at most 10 mV\n")
+    assert crossings.stopped(output).startswith(", row half_select, not measured")
+    assert crossings.stopped("row half_select, met on the schematic: 2.4 mV\n") == ""
+    assert crossings.stopped("") == ""
