@@ -250,9 +250,18 @@ def touched_state(name):
     return {(row, col): bit for (row, col), bit in initial_state(name).items() if row in rows}
 
 
+def storage_node(array, row, col):
+    """Node q of a cell in the extracted array.
+
+    The benches simulate the array as extracted from its layout, which is
+    flat, so q of cell xr0c0 is the array's own net xr0c0_q.
+    """
+    return f"{array}.xr{row}c{col}_q"
+
+
 def state_lines(state, array):
     """One .ic per cell, on q, which holds the cell as well as both nodes do at half the cost."""
-    return [f".ic v({array}.xr{row}c{col}.q)={{{bit}*vdd}}" for (row, col), bit in sorted(state.items())]
+    return [f".ic v({storage_node(array, row, col)})={{{bit}*vdd}}" for (row, col), bit in sorted(state.items())]
 
 
 def core_state(name):

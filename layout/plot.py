@@ -12,7 +12,8 @@ import klayout.lay as lay
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Only the drawing layers are shown; pins and texts would hide the wiring.
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
+         (49, 0), (50, 0), (66, 0), (67, 0)}
 
 PICTURES = [
     ("sirten_bitcell.gds", "layout_bitcell.png", 600, 740),

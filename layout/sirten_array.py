@@ -75,18 +75,23 @@ def draw(layout):
     # ------------------------------------------------------------------------
     # Row lines: WWL, RWL and the four RWLM tracks
     # ------------------------------------------------------------------------
+    # Each cell's RWLM stub reaches its word's track through an M3 landing
+    # of 0.70 x 0.21 um, which keeps the 0.144 um2 minimum area and clears
+    # the RBL column and the gate landings on M3.
     for row in range(ROWS):
         for net, span in (("WWL", bitcell.WWL_Y), ("RWL", bitcell.RWL_Y)):
             low, high = sorted((row_y(row, span[0]), row_y(row, span[1])))
-            a.box(bitcell.METAL3, LEFT_END, low, 0, high)
-            a.pin(bitcell.METAL3, f"{net}{row}", LEFT_END, low, LEFT_END + 0.6, high)
+            a.box(bitcell.METAL4, LEFT_END, low, 0, high)
+            a.pin(bitcell.METAL4, f"{net}{row}", LEFT_END, low, LEFT_END + 0.6, high)
         for word, span in enumerate(bitcell.RWLM_TRACKS):
             low, high = sorted((row_y(row, span[0]), row_y(row, span[1])))
-            a.box(bitcell.METAL3, LEFT_END, low, width, high)
-            a.pin(bitcell.METAL3, f"RWLM{WORDS * row + word}", LEFT_END, low, LEFT_END + 0.6, high)
+            a.box(bitcell.METAL4, LEFT_END, low, width, high)
+            a.pin(bitcell.METAL4, f"RWLM{WORDS * row + word}", LEFT_END, low, LEFT_END + 0.6, high)
             for column in range(word, COLUMNS, WORDS):
-                a.square(bitcell.VIA2, column * WIDTH + CENTRE + bitcell.RWLM_X,
-                         (low + high) / 2, bitcell.VIA)
+                x = column * WIDTH + CENTRE + bitcell.RWLM_X
+                a.square(bitcell.VIA2, x, (low + high) / 2, bitcell.VIA)
+                a.box(bitcell.METAL3, x - 0.35, low, x + 0.35, high)
+                a.square(bitcell.VIA3, x, (low + high) / 2, bitcell.VIA)
 
     # ------------------------------------------------------------------------
     # Supplies: VDD strap on the left, VSSA strap on the right
@@ -121,9 +126,12 @@ def draw(layout):
     # Bitline ports at the top edge
     # ------------------------------------------------------------------------
     for column in range(COLUMNS):
-        for net, x in (("WBL", bitcell.WBL_X), ("WBLB", bitcell.WBLB_X), ("RBL", bitcell.RBL_X)):
+        for net, x in (("WBL", bitcell.WBL_X), ("WBLB", bitcell.WBLB_X)):
             x += column * WIDTH + CENTRE
             a.pin(bitcell.METAL2, f"{net}{column}", x - 0.15, height - 0.6, x + 0.15, height)
+        x = column * WIDTH + CENTRE + bitcell.RBL_X
+        half = bitcell.RBL_WIDTH / 2
+        a.pin(bitcell.METAL3, f"RBL{column}", x - half, height - 0.6, x + half, height)
     return top
 
 

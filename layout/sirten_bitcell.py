@@ -21,8 +21,10 @@ METAL2  = (10, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
 NWELL   = (31, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # ----------------------------------------------------------------------------
 # Cell frame and tracks, in um
@@ -35,14 +37,15 @@ HEIGHT     = 6.86
 CONTACT = 0.16
 VIA     = 0.19
 
-# M2 columns
+# M2 columns, and RBL alone on M3
 WBL_X   = -2.48
 WBLB_X  = 2.48
 WCOL_X  = -0.86
 RBL_X   = 0.86
 RWLM_X  = 1.74
+RBL_WIDTH = 0.21
 
-# M3 rows, with the four RWLM tracks drawn by the array over the stub
+# M4 rows, with the four RWLM tracks drawn by the array over the stub
 RWL_Y        = (0.525, 0.825)
 RWLM_TRACKS  = [(1.085, 1.295), (1.515, 1.725), (1.945, 2.155), (2.375, 2.585)]
 RWLM_STUB_Y  = (1.045, 2.625)
@@ -82,16 +85,25 @@ class Drawing:
     def via2(self, x, y):
         self.square(VIA2, x, y, VIA)
 
+    def via3(self, x, y):
+        self.square(VIA3, x, y, VIA)
+
     def poly_contact(self, x, y):
         self.square(GATPOLY, x, y, 0.30)
         self.contact(x, y)
         self.square(METAL1, x, y, 0.30)
 
     def stack_to_m3(self, x, y):
-        # Every M2 landing is 0.5 x 0.3 um to meet the 0.144 um2 minimum (Mn.d).
+        # Every M2 and M3 landing is 0.5 x 0.3 um to meet the 0.144 um2
+        # minimum (Mn.d).
         self.via1(x, y)
         self.box(METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
         self.via2(x, y)
+
+    def stack_to_m4(self, x, y):
+        self.stack_to_m3(x, y)
+        self.box(METAL3, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        self.via3(x, y)
 
     def pin(self, layer, name, x1, y1, x2, y2):
         if not self.labels:
@@ -156,7 +168,7 @@ def draw(layout, name="sirten_bitcell", labels=True):
 
         # row and column gate contacts up to M3
         d.poly_contact(side * 1.735, sum(WWL_Y) / 2)
-        d.stack_to_m3(side * 1.735, sum(WWL_Y) / 2)
+        d.stack_to_m4(side * 1.735, sum(WWL_Y) / 2)
         d.poly_contact(side * 2.215, sum(WCOL_Y) / 2)
         d.box(METAL1, side * 1.35, WCOL_Y[0], side * 2.365, WCOL_Y[1])
         d.stack_to_m3(side * 1.50, sum(WCOL_Y) / 2)
@@ -193,12 +205,14 @@ def draw(layout, name="sirten_bitcell", labels=True):
     d.box(GATPOLY, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
     d.contact(1.56, sum(RWL_Y) / 2)
     d.box(METAL1, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
-    d.stack_to_m3(1.56, sum(RWL_Y) / 2)
+    d.stack_to_m4(1.56, sum(RWL_Y) / 2)
     for y in (1.05, 1.39, 1.73):
         d.contact(RBL_X, y)
     for y in (1.05, 1.73):
         d.via1(RBL_X, y)
     d.box(METAL1, RBL_X - 0.13, 0.90, RBL_X + 0.13, 1.88)
+    d.box(METAL2, RBL_X - 0.15, 0.90, RBL_X + 0.15, 1.88)
+    d.via2(RBL_X, 1.39)
     for y in (1.18, 1.63):
         d.contact(RWLM_X, y)
         d.via1(RWLM_X, y)
@@ -207,16 +221,27 @@ def draw(layout, name="sirten_bitcell", labels=True):
     # ------------------------------------------------------------------------
     # Routing layers and ports
     # ------------------------------------------------------------------------
-    for x, net in ((WBL_X, "WBL"), (WBLB_X, "WBLB"), (RBL_X, "RBL"), (WCOL_X, "WCOL")):
+    for x, net in ((WBL_X, "WBL"), (WBLB_X, "WBLB"), (WCOL_X, "WCOL")):
         d.box(METAL2, x - 0.15, 0, x + 0.15, h)
         d.pin(METAL2, net, x - 0.15, h - 0.60, x + 0.15, h)
+
+    # RBL runs on M3, clear of the M2 columns beside it; every row line
+    # crosses it on M4.
+    half = RBL_WIDTH / 2
+    d.box(METAL3, RBL_X - half, 0, RBL_X + half, h)
+    d.pin(METAL3, "RBL", RBL_X - half, h - 0.60, RBL_X + half, h)
     d.box(METAL2, RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
     d.pin(METAL2, "RWLM", RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
+    # WCOL joins its left gate on M3 and crosses RBL on M4 to the right one.
     d.via2(WCOL_X, sum(WCOL_Y) / 2)
-    d.box(METAL3, -1.75, WCOL_Y[0], 1.75, WCOL_Y[1])
+    d.box(METAL3, -1.75, WCOL_Y[0], WCOL_X + 0.25, WCOL_Y[1])
+    d.via3(-1.18, sum(WCOL_Y) / 2)
+    d.box(METAL4, -1.38, WCOL_Y[0], 1.75, WCOL_Y[1])
+    d.box(METAL3, 1.25, WCOL_Y[0], 1.75, WCOL_Y[1])
+    d.via3(1.50, sum(WCOL_Y) / 2)
     for y, net in ((WWL_Y, "WWL"), (RWL_Y, "RWL")):
-        d.box(METAL3, -HALF_WIDTH, y[0], HALF_WIDTH, y[1])
-        d.pin(METAL3, net, -HALF_WIDTH, y[0], -HALF_WIDTH + 0.60, y[1])
+        d.box(METAL4, -HALF_WIDTH, y[0], HALF_WIDTH, y[1])
+        d.pin(METAL4, net, -HALF_WIDTH, y[0], -HALF_WIDTH + 0.60, y[1])
     d.pin(METAL1, "VSS", -HALF_WIDTH, 0, -HALF_WIDTH + 0.60, 0.30)
     d.pin(METAL1, "VDD", -HALF_WIDTH, h - 0.30, -HALF_WIDTH + 0.60, h)
     return cell

@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_sequence.py    pin sequences of the macro benches
 # ----------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import sequence  # noqa: E402
 
 
@@ -74,7 +78,7 @@ def test_initial_states_cover_every_row_the_run_touches_once():
         rows = {access.row for access in sequence.SEQUENCES[name]()}
         lines = [line for line in sequence.stimulus(name).splitlines() if line.startswith(".ic ")]
         assert len(lines) == 16 * len(rows)
-        assert all(line.count("v(") == 1 and line.split("(")[1].split(")")[0].endswith(".q") for line in lines)
+        assert all(line.count("v(") == 1 and line.split("(")[1].split(")")[0].endswith("_q") for line in lines)
 
 
 def test_pattern_reads_never_repeat_the_last_word():
@@ -102,3 +106,25 @@ def test_alternating_keeps_every_word_once():
     order = sequence.alternating(words)
     assert sorted(order) == sorted(words)
     assert all(sum(first) % 2 != sum(second) % 2 for first, second in zip(order, order[1:]))
+
+
+def test_storage_node_is_the_flat_name_of_each_cell_q():
+    """The extracted array names q of instance xr3c7 xr3c7_q, from the array's instance and the cell's net."""
+    array = (ROOT / "cells" / "sirten_array.spice").read_text()
+    cell = (ROOT / "cells" / "sirten_bitcell.spice").read_text()
+    instances = re.findall(r"^(xr\d+c\d+) ", array, re.M)
+    assert len(instances) == 256
+    assert re.search(r"^x\S+\s+q\s", cell, re.M)
+    assert sequence.storage_node("xdut.xarray", 3, 7) == "xdut.xarray.xr3c7_q"
+    assert {sequence.storage_node("", row, col)[1:] for row in range(16) for col in range(16)} == {f"{name}_q" for name in instances}
+
+
+def test_initial_states_name_nets_of_the_extracted_array():
+    netlist = ROOT / "build" / "extracted" / "sirten_array.spice"
+    if not netlist.exists():
+        pytest.skip("no extracted array; `signoff extract signoff/sirten.toml sirten_array` writes it")
+    nets = set(netlist.read_text().split())
+    for name in (*sequence.SEQUENCES, *sequence.STATES):
+        text = sequence.stimulus(name) if name in sequence.SEQUENCES else sequence.core_state(name)
+        nodes = re.findall(r"^\.ic v\((\S+)\)", text, re.M)
+        assert nodes and all(node.split(".")[-1] in nets for node in nodes)
