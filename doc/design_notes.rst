@@ -640,19 +640,22 @@ The cell is drawn in plain shapes under the kit's ordinary rules. The two
 write sides are mirrored about the cell's centre line, and the read stack
 sits below the qb-side pass gates on the poly that gates the qb-side
 inverter (node q). Rows are mirrored in y, so that neighbouring rows share
-their supply rails, ties and NWell. Each row carries WWL, RWL and four RWLM
-tracks on Metal3, and each column WBL, WBLB, RBL and WCOL on Metal2. The
-array drops one Via2 per cell onto the RWLM track of its word, and joins
-the WCOL columns of each word on four Metal3 straps below row 0. The drawn
-sizes are given in the following table.
+their supply rails, ties and NWell. Each column carries WBL, WBLB and WCOL
+on Metal2 and RBL alone on Metal3. Every row line runs on Metal5: RWL,
+WWL and the crossing of WCOL over the gate contacts, and the four RWLM
+tracks over the latch, on an even pitch that includes the gap to the
+mirrored row. Each cell's RWLM rises to the tracks on Metal4, and the array
+drops one Via4 per cell onto the track of its word. The WCOL columns of
+each word are joined on four Metal3 straps below row 0. The drawn sizes
+are given in the following table.
 
 ============================  ==================  ===========
 Item                          Size                Area
 ============================  ==================  ===========
-Cell pitch                    5.50 x 6.86 um      37.7 um2
-Cell bounding box             with well overhang  42.6 um2
-Array bounding box            with edge straps    10,157 um2
-RBL0 capacitance, extracted   32.7 fF at tt
+Cell pitch                    5.50 x 6.01 um      33.1 um2
+Cell bounding box             with well overhang  37.6 um2
+Array bounding box            with edge straps    8,924 um2
+RBL0 capacitance, extracted   27.6 fF at tt
 ============================  ==================  ===========
 
 6.1 Contacts at the active edge
@@ -688,21 +691,102 @@ RBL0 capacitance, extracted   32.7 fF at tt
     whose subcircuit lives in its own file. The array's configuration
     lists the cell too.
 
-6.7 Read bitline capacitance (open)
-    RBL0 of the extracted array measures 32.7 fF at tt between 50 and
-    250 mV below VDD, against the 25 fF that the sensing budget assumes
-    (architecture, Section 5) and the 30 fF bound of the array's row. The
-    cell is 6.86 um tall because the four RWLM tracks of its row pass
-    through it, so a column is 110 um long. A shorter cell, with the RWLM
-    tracks over the storage nodes on Metal4, is the likely fix.
+6.7 Read bitline capacitance
+    RBL0 of the first drawn array measured 32.7 fF at tt and 32.9 fF at ss
+    between 50 and 250 mV below VDD, against the 30 fF bound of the array's
+    row and the 25 fF that the sensing budget assumes (architecture,
+    Section 5). The 16 read drains gave about 13 fF of it and the wire
+    19.7 fF, of which 4.6 fF went to WCOL, 3.9 fF to the substrate and
+    VSSA, 3.8 fF to the RWLM tracks and 2.3 fF to WBLB (the coupling
+    capacitors on RBL0 in the Magic extraction that ``signoff`` writes).
+    Most of the wire part came from the sidewalls of the Metal2 columns
+    beside RBL, over the whole 110 um of the column, and from the seven
+    Metal3 row lines that cross RBL in every cell. Two attempts followed
+    (Sections 6.9 and 6.10); the second meets the row with 27.9 fF at ss.
 
-6.8 Cell states in the extracted array (open)
-    A listed array with a layout replaces the decks' own array, but the
-    extracted netlist is flat, so a cell's storage node is named
-    ``xr0c0_q`` inside the array, not ``xr0c0.q``. The ``.ic`` lines
-    written for the macro benches then fail with '.ic syntax error'. With
-    the names rewritten by hand, the half-select run at tt, 0.55 V on the
-    extracted array met its row (1.89 mV) in 6.2 minutes, against 1.73 mV
-    in 5.8 minutes on the schematic array without wire loads. The whole
-    extracted array (2,560 transistors and about 19,000 capacitors) costs
-    about 7% more time, so no part of it needs to stay a schematic.
+6.8 Cell states in the extracted array
+    A listed array with a layout replaces the decks' own array, and its
+    extracted netlist is flat, so a cell's storage node is the array's net
+    ``xr0c0_q``, not the node ``xr0c0.q``. The ``.ic`` lines of the macro
+    and core benches failed with '.ic syntax error' on it. The array is now
+    listed in ``signoff/sirten.toml`` (capacitance only), and
+    ``benches/sequence.py`` writes the flat names, which exist only in the
+    extracted netlist, so every bench that includes the array simulates the
+    extracted one. Its extraction holds the drawn cells, so the listed cell
+    is used by the cell bench alone. The runs took about as long as on the
+    schematic array (Section 6.11), so no part of the array is kept as a
+    schematic.
+
+6.9 RBL on Metal3 (first attempt)
+    RBL was moved alone to Metal3, with a short Metal2 piece over the read
+    drain, and RWL, WWL, the WCOL crossing and the four RWLM tracks moved
+    to Metal4 at the same places. The cell kept its 6.86 um height. The
+    wire on RBL0 fell to 16.7 fF in the Magic extraction, most of the
+    Metal2 sidewall coupling went away, and the crossings stayed. RBL0
+    measured 29.87 fF at tt and 30.13 fF at ss, 0.13 fF over the row
+    (``signoff run signoff/sirten_array.toml``, commit 4a54471). The
+    cell's read current stayed 1.12 uA at ss, and both configurations
+    were clean in DRC and LVS.
+
+6.10 Row lines on Metal5 and a 6.01 um cell (second attempt)
+    Every row line moved up to Metal5, so that the crossings over RBL face
+    an empty Metal4. The RWLM tracks left the space over the read stack
+    for the space over the latch, where each cell's RWLM rises to them on
+    a Metal4 strip. The WCOL and WWL gate contacts then moved down beside
+    the read stack's top, and everything above them moved down by 0.85 um,
+    which makes the cell 6.01 um tall and a column 96 um long. The devices
+    and the cell's symmetry are unchanged. RBL0 measured 27.62 fF at tt,
+    27.87 fF at ss and 16.13 fF at ff (``signoff run
+    signoff/sirten_array.toml``), and the cell's read current 1.12 uA at
+    ss (``signoff run signoff/sirten_bitcell.toml``), both configurations
+    clean in DRC and LVS. The row is met; the 25 fF of the sensing budget
+    is not. The RWLM line of the array fell from about 40 fF to 23 fF,
+    with 9 fF to each neighbouring track and 0.6 fF to RWL (15.7 fF
+    before), since the tracks now lie 0.53 um apart and away from RWL.
+
+6.11 Macro and core benches on the extracted array
+    Each bench that includes the array was run once on the first drawn
+    array (6.86 um cell, Section 6.7), extracted with capacitance only,
+    and compared with the clean-clone CI run of commit 51fa23d, whose
+    array tiled the extracted cell. Each run's cells.spice holds the
+    extracted array and its deck no schematic one. The figures and the
+    ngspice time of each run are given in the following table (``signoff
+    sim signoff/sirten.toml BENCH``, node names of commit 4a54471, other
+    runs on the machine in both sets).
+
+    ==========  ============  ====================  ====================  =============
+    Bench       Point         Extracted array       Schematic array       Time (s)
+    ==========  ============  ====================  ====================  =============
+    access      ss, 0.55 V    34.19 ns              37.33 ns              166 and 166
+    halfselect  ss, 0.55 V    2.95 mV, 7 reads      0.50 mV, 8 reads      324 and 326
+    halfselect  ff, 0.75 V    3.92 mV               3.82 mV               389 and 398
+    standby     ff, 0.75 V    222.5 nA              222.5 nA              42 and 40
+    active      tt, 0.6 V     8.13 uA               7.76 uA               427 and 347
+    offsets     tt, 0.55 V    codes 10, 6, 9, 7     codes 10, 6, 9, 7     815 and 753
+    function    tt, 0.55 V    0 bit errors          0 bit errors          955 and 889
+    ==========  ============  ====================  ====================  =============
+
+    Every row was met. Read access fell by 3.1 ns although Q rose and fell
+    at the same times (within 0.5 ns), because RWLM at the row driver now
+    falls about 3 ns later under its drawn load and the figure counts from
+    that fall (as in Section 5.14). The standby current is the same to
+    seven digits, since the devices and their junctions are those of the
+    extracted cell that the schematic array tiled. The offsets run took
+    23,200 transient iterations (23,486 before) and the function run
+    758.7 per cycle (759.1), so their longer times come from load on the
+    machine. The active run, 23% longer, prints no iteration count. None
+    of these benches has run on the second attempt's array, which the
+    benches now simulate.
+
+6.12 A half-select read without its RWLM fall (open)
+    In the half-select run at ss, 0.55 V on the first drawn array, only 7
+    of the 8 reads had RWLM below VDD/2 within 50 ns of their clock edge,
+    and the least swing of a selected bitline fell from 176 to 62.9 mV;
+    the excursion row itself was met (2.95 mV). At ff, 0.75 V all 8 were
+    seen. The run saved no waveform, so which read failed, and why, was
+    not traced. The RWLM lines of that array carried about 40 fF, 15.7 fF
+    of it to RWL and 18.9 fF to each neighbouring track. A rising RWL
+    pushes every RWLM of its row up just as the selected one must fall,
+    and the idle neighbours load it. The second attempt cuts these to
+    0.6 and 9 fF (Section 6.10), but the half-select bench has not been run
+    on it.

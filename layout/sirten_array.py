@@ -75,23 +75,19 @@ def draw(layout):
     # ------------------------------------------------------------------------
     # Row lines: WWL, RWL and the four RWLM tracks
     # ------------------------------------------------------------------------
-    # Each cell's RWLM stub reaches its word's track through an M3 landing
-    # of 0.70 x 0.21 um, which keeps the 0.144 um2 minimum area and clears
-    # the RBL column and the gate landings on M3.
+    # Each cell's RWLM riser meets its word's track with one Via4.
+    riser = sum(bitcell.RWLM_RISER_X) / 2
     for row in range(ROWS):
         for net, span in (("WWL", bitcell.WWL_Y), ("RWL", bitcell.RWL_Y)):
             low, high = sorted((row_y(row, span[0]), row_y(row, span[1])))
-            a.box(bitcell.METAL4, LEFT_END, low, 0, high)
-            a.pin(bitcell.METAL4, f"{net}{row}", LEFT_END, low, LEFT_END + 0.6, high)
+            a.box(bitcell.METAL5, LEFT_END, low, 0, high)
+            a.pin(bitcell.METAL5, f"{net}{row}", LEFT_END, low, LEFT_END + 0.6, high)
         for word, span in enumerate(bitcell.RWLM_TRACKS):
             low, high = sorted((row_y(row, span[0]), row_y(row, span[1])))
-            a.box(bitcell.METAL4, LEFT_END, low, width, high)
-            a.pin(bitcell.METAL4, f"RWLM{WORDS * row + word}", LEFT_END, low, LEFT_END + 0.6, high)
+            a.box(bitcell.METAL5, LEFT_END, low, width, high)
+            a.pin(bitcell.METAL5, f"RWLM{WORDS * row + word}", LEFT_END, low, LEFT_END + 0.6, high)
             for column in range(word, COLUMNS, WORDS):
-                x = column * WIDTH + CENTRE + bitcell.RWLM_X
-                a.square(bitcell.VIA2, x, (low + high) / 2, bitcell.VIA)
-                a.box(bitcell.METAL3, x - 0.35, low, x + 0.35, high)
-                a.square(bitcell.VIA3, x, (low + high) / 2, bitcell.VIA)
+                a.square(bitcell.VIA4, column * WIDTH + CENTRE + riser, (low + high) / 2, bitcell.VIA)
 
     # ------------------------------------------------------------------------
     # Supplies: VDD strap on the left, VSSA strap on the right

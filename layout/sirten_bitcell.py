@@ -23,8 +23,10 @@ METAL3  = (30, 0)
 NWELL   = (31, 0)
 VIA3    = (49, 0)
 METAL4  = (50, 0)
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
-TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+VIA4    = (66, 0)
+METAL5  = (67, 0)
+PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL5: (67, 2)}
+TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL5: (67, 25)}
 
 # ----------------------------------------------------------------------------
 # Cell frame and tracks, in um
@@ -32,34 +34,38 @@ TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)
 # x is drawn about the cell centre and shifted by HALF_WIDTH at the end.
 HALF_WIDTH = 2.75
 WIDTH      = 2 * HALF_WIDTH
-HEIGHT     = 6.86
+HEIGHT     = 6.01
 
 CONTACT = 0.16
 VIA     = 0.19
 
 # M2 columns, and RBL alone on M3
-WBL_X   = -2.48
-WBLB_X  = 2.48
-WCOL_X  = -0.86
-RBL_X   = 0.86
-RWLM_X  = 1.74
+WBL_X     = -2.48
+WBLB_X    = 2.48
+WCOL_X    = -0.86
+RBL_X     = 0.86
+RWLM_X    = 1.74
 RBL_WIDTH = 0.21
 
-# M4 rows, with the four RWLM tracks drawn by the array over the stub
+# M5 rows. The four RWLM tracks, drawn by the array, lie over the latch on
+# an even pitch that includes the gap to the mirrored row, and the cell's
+# RWLM rises to them on M4 at RWLM_RISER_X.
 RWL_Y        = (0.525, 0.825)
-RWLM_TRACKS  = [(1.085, 1.295), (1.515, 1.725), (1.945, 2.155), (2.375, 2.585)]
-RWLM_STUB_Y  = (1.045, 2.625)
-WCOL_Y       = (2.835, 3.135)
-WWL_Y        = (3.345, 3.645)
+WCOL_Y       = (1.985, 2.285)
+WWL_Y        = (2.495, 2.795)
+RWLM_TRACKS  = [(3.325, 3.535), (4.060, 4.270), (4.795, 5.005), (5.530, 5.740)]
+RWLM_STUB_Y  = (1.045, 1.775)
+RWLM_VIA_Y   = 1.405
+RWLM_RISER_X = (2.20, 2.41)
 
 # Devices
-PASS_BOTTOM  = 3.72
-PASS_TOP     = 4.92
+PASS_BOTTOM  = 2.87
+PASS_TOP     = 4.07
 PULLDOWN_W   = 0.30
 READ_Y       = (0.90, 1.90)
-PMOS_BOTTOM  = 5.86
+PMOS_BOTTOM  = 5.01
 PMOS_W       = 0.15
-NWELL_BOTTOM = 5.39
+NWELL_BOTTOM = 4.54
 
 
 class Drawing:
@@ -88,22 +94,26 @@ class Drawing:
     def via3(self, x, y):
         self.square(VIA3, x, y, VIA)
 
+    def via4(self, x, y):
+        self.square(VIA4, x, y, VIA)
+
     def poly_contact(self, x, y):
         self.square(GATPOLY, x, y, 0.30)
         self.contact(x, y)
         self.square(METAL1, x, y, 0.30)
 
     def stack_to_m3(self, x, y):
-        # Every M2 and M3 landing is 0.5 x 0.3 um to meet the 0.144 um2
-        # minimum (Mn.d).
+        # Every landing is 0.5 x 0.3 um to meet the 0.144 um2 minimum (Mn.d).
         self.via1(x, y)
         self.box(METAL2, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
         self.via2(x, y)
 
-    def stack_to_m4(self, x, y):
+    def stack_to_m5(self, x, y):
         self.stack_to_m3(x, y)
         self.box(METAL3, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
         self.via3(x, y)
+        self.box(METAL4, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        self.via4(x, y)
 
     def pin(self, layer, name, x1, y1, x2, y2):
         if not self.labels:
@@ -166,9 +176,9 @@ def draw(layout, name="sirten_bitcell", labels=True):
             d.contact(side * 1.47, y)
         d.box(METAL1, side * 1.34, yn0 + 0.52, side * 1.60, yp0 + 0.23)
 
-        # row and column gate contacts up to M3
+        # row gate contacts up to M5, column gate contacts up to M3
         d.poly_contact(side * 1.735, sum(WWL_Y) / 2)
-        d.stack_to_m4(side * 1.735, sum(WWL_Y) / 2)
+        d.stack_to_m5(side * 1.735, sum(WWL_Y) / 2)
         d.poly_contact(side * 2.215, sum(WCOL_Y) / 2)
         d.box(METAL1, side * 1.35, WCOL_Y[0], side * 2.365, WCOL_Y[1])
         d.stack_to_m3(side * 1.50, sum(WCOL_Y) / 2)
@@ -205,7 +215,7 @@ def draw(layout, name="sirten_bitcell", labels=True):
     d.box(GATPOLY, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
     d.contact(1.56, sum(RWL_Y) / 2)
     d.box(METAL1, 1.41, RWL_Y[0], 1.71, RWL_Y[1])
-    d.stack_to_m4(1.56, sum(RWL_Y) / 2)
+    d.stack_to_m5(1.56, sum(RWL_Y) / 2)
     for y in (1.05, 1.39, 1.73):
         d.contact(RBL_X, y)
     for y in (1.05, 1.73):
@@ -225,23 +235,35 @@ def draw(layout, name="sirten_bitcell", labels=True):
         d.box(METAL2, x - 0.15, 0, x + 0.15, h)
         d.pin(METAL2, net, x - 0.15, h - 0.60, x + 0.15, h)
 
-    # RBL runs on M3, clear of the M2 columns beside it; every row line
-    # crosses it on M4.
+    # RBL runs alone on M3, clear of the M2 columns beside it, and every row
+    # line crosses it on M5 over an empty M4.
     half = RBL_WIDTH / 2
     d.box(METAL3, RBL_X - half, 0, RBL_X + half, h)
     d.pin(METAL3, "RBL", RBL_X - half, h - 0.60, RBL_X + half, h)
     d.box(METAL2, RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
     d.pin(METAL2, "RWLM", RWLM_X - 0.15, RWLM_STUB_Y[0], RWLM_X + 0.15, RWLM_STUB_Y[1])
-    # WCOL joins its left gate on M3 and crosses RBL on M4 to the right one.
+
+    # RWLM riser to the tracks over the latch, clear of the gate landings
+    d.via2(RWLM_X, RWLM_VIA_Y)
+    d.box(METAL3, RWLM_X - 0.25, RWLM_VIA_Y - 0.15, RWLM_X + 0.25, RWLM_VIA_Y + 0.15)
+    d.via3(RWLM_X, RWLM_VIA_Y)
+    d.box(METAL4, RWLM_X - 0.15, RWLM_VIA_Y - 0.105, RWLM_RISER_X[1], RWLM_VIA_Y + 0.105)
+    d.box(METAL4, RWLM_RISER_X[0], RWLM_VIA_Y - 0.105, RWLM_RISER_X[1], RWLM_TRACKS[-1][1] + 0.05)
+
+    # WCOL joins its left gate on M3 and crosses RBL on M5 to the right one.
     d.via2(WCOL_X, sum(WCOL_Y) / 2)
     d.box(METAL3, -1.75, WCOL_Y[0], WCOL_X + 0.25, WCOL_Y[1])
     d.via3(-1.18, sum(WCOL_Y) / 2)
-    d.box(METAL4, -1.38, WCOL_Y[0], 1.75, WCOL_Y[1])
+    d.box(METAL4, -1.43, WCOL_Y[0], -0.93, WCOL_Y[1])
+    d.via4(-1.18, sum(WCOL_Y) / 2)
+    d.box(METAL5, -1.43, WCOL_Y[0], 1.75, WCOL_Y[1])
     d.box(METAL3, 1.25, WCOL_Y[0], 1.75, WCOL_Y[1])
     d.via3(1.50, sum(WCOL_Y) / 2)
+    d.box(METAL4, 1.25, WCOL_Y[0], 1.75, WCOL_Y[1])
+    d.via4(1.50, sum(WCOL_Y) / 2)
     for y, net in ((WWL_Y, "WWL"), (RWL_Y, "RWL")):
-        d.box(METAL4, -HALF_WIDTH, y[0], HALF_WIDTH, y[1])
-        d.pin(METAL4, net, -HALF_WIDTH, y[0], -HALF_WIDTH + 0.60, y[1])
+        d.box(METAL5, -HALF_WIDTH, y[0], HALF_WIDTH, y[1])
+        d.pin(METAL5, net, -HALF_WIDTH, y[0], -HALF_WIDTH + 0.60, y[1])
     d.pin(METAL1, "VSS", -HALF_WIDTH, 0, -HALF_WIDTH + 0.60, 0.30)
     d.pin(METAL1, "VDD", -HALF_WIDTH, h - 0.30, -HALF_WIDTH + 0.60, h)
     return cell
