@@ -778,7 +778,7 @@ RBL0 capacitance, extracted   27.6 fF at tt
     of these benches has run on the second attempt's array, which the
     benches now simulate.
 
-6.12 A half-select read without its RWLM fall (open)
+6.12 A half-select read without its RWLM fall
     In the half-select run at ss, 0.55 V on the first drawn array, only 7
     of the 8 reads had RWLM below VDD/2 within 50 ns of their clock edge,
     and the least swing of a selected bitline fell from 176 to 62.9 mV;
@@ -788,5 +788,9 @@ RBL0 capacitance, extracted   27.6 fF at tt
     of it to RWL and 18.9 fF to each neighbouring track. A rising RWL
     pushes every RWLM of its row up just as the selected one must fall,
     and the idle neighbours load it. The second attempt cuts these to
-    0.6 and 9 fF (Section 6.10), but the half-select bench has not been run
-    on it.
+    0.6 and 9 fF (Section 6.10). On that array the half-select run at ss
+    saw all 8 reads, with 0.80 mV at 0.55 V (least selected swing
+    157.7 mV) and 3.41 mV at 0.75 V, and the access run at ss, 0.55 V gave
+    35.44 ns (``signoff sim signoff/sirten.toml halfselect --corner ss`` and
+    ``access --corner ss``, commit a679d2d). The failed read of the first
+    array was not traced further.
