@@ -18,6 +18,9 @@ SIRTEN trim bench, latch offset before and after the controller's search
 VDD    vdd    0      {vdd}
 VVREF  vrefs  0      {vdd-0.05}
 RVREF  vrefs  vref   2k
+* VREF wire of the core. Without it the node held only switch junctions, and
+* a latch left near balance at fs, 0.75 V stopped the transient there.
+CVREF  vref   0      10f
 
 * The bitline sits at VREF plus the searched difference and floats at SAE.
 * Its switch copies the SREF switch, so a new difference set 10 ns before

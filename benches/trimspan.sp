@@ -15,6 +15,9 @@ VDD    vdd    0      {vdd}
 VVREF  vrefs  0      {vdd-0.05}
 VDIFF  rbls   vrefs  dc 0
 RVREF  vrefs  vref   2k
+* VREF wire of the core. Without it the node held only switch junctions, and
+* a latch left near balance at fs, 0.75 V stopped the transient there.
+CVREF  vref   0      10f
 RRBL   rbls   rbld   2k
 
 * The bitline is sampled like SREF and floats at SAE, as it does on a cell's

@@ -19,18 +19,10 @@ XMS2N  rselb2 RSEL2 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pas
 XMS2P  rselb2 RSEL2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
 XMS3N  rselb3 RSEL3 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one pass-gate PMOS
 XMS3P  rselb3 RSEL3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one pass-gate PMOS
-XMPHN  pchb   PCH   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one sampling switch
-XMPHP  pchb   PCH   VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ drives one sampling switch
+XMPHN  pchb   PCH   VSS VSS sg13_lv_nmos w=0.6u  l=0.13u ng=2   $ drives two sampling switches
+XMPHP  pchb   PCH   VDD VDD sg13_lv_pmos w=0.9u  l=0.13u ng=2   $ drives two sampling switches
 XMCLN  calb   CAL   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ static in a read
 XMCLP  calb   CAL   VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ static in a read
-
-* CAL and PCH together
-XMNDN1 calpb  CAL   nda  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ two in series, twice the inverter width
-XMNDN2 nda    PCH   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ two in series, twice the inverter width
-XMNDP1 calpb  CAL   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ minimum size
-XMNDP2 calpb  PCH   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ minimum size
-XMANN  calp   calpb VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one switch
-XMANP  calp   calpb VDD  VDD sg13_lv_pmos w=0.45u l=0.13u ng=1  $ drives one switch
 
 * ----------------------------------------------------------------------------
 * Bitline pass gates
@@ -66,33 +58,32 @@ XMRGN  sstore VDD   SREF VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies XMP0N
 XMRGP  sstore VSS   SREF VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies XMP0P
 
 * Off copies of every other device on SAIN, so SREF carries the same junction
-* and overlap capacitance. In a read SAIN sees three off pass gates, the off
-* calibration switch and the off stand-in gate. In calibration it sees four
-* off pass gates, and the stand-in dummy then stands for the fourth.
+* and overlap capacitance. In a read SAIN sees three off pass gates and the
+* off stand-in gate. In calibration it sees four off pass gates, and the
+* stand-in dummy then stands for the fourth.
 XMD1N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP1N
 XMD1P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP1P
 XMD2N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP2N
 XMD2P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP2P
 XMD3N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP3N
 XMD3P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP3P
-XMDCN  VREF  VSS    SREF VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMCAN
-XMDCP  VREF  VDD    SREF VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMCAP
-XMDSN  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMCCN
-XMDSP  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMCCP
+XMDSN  VREF  VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMCCN
+XMDSP  VREF  VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMCCP
 
 * ----------------------------------------------------------------------------
 * Calibration path
 * ----------------------------------------------------------------------------
 
-* VREF onto SAIN while CAL and PCH are high. The switch copies the SREF switch,
-* so its charge injection at PCH fall is common mode.
-XMCAN  VREF  calp   SAIN VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMRFN
-XMCAP  VREF  calpb  SAIN VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMRFP
-
-* bitline stand-in, on SAIN only while CAL is high
+* In calibration SAIN sees a copy of the whole SREF path: VREF is sampled onto
+* a stand-in capacitor by a copy of the SREF switch on the same gates, and the
+* stand-in reaches SAIN through a copy of a bitline pass gate. A switch on
+* SAIN itself, gated by CAL and PCH, opened its PMOS before its NMOS and
+* injected about 9 mV less than the SREF switch at ff, which the search took
+* for latch offset.
+XMCAN  VREF  PCH    ccal VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMRFN
+XMCAP  VREF  pchb   ccal VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMRFP
+XCCAL  ccal  VSS    cap_cmim w=4.1u l=4.1u                      $ copies XCREF
 XMCCN  ccal  CAL    SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
 XMCCP  ccal  calb   SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
-XMCCH  ccal  CAL    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1   $ parks the stand-in at VDD
-XCCAL  ccal  VSS    cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches the 25 fF bitline
 
 .ends sirten_readmux
