@@ -187,24 +187,123 @@ its fix. Figures name the run that showed them.
     points land on bisection steps (-2, -4, -8 and -12 mV). The residual
     over ten samples at ss was 0.1 to 12.1 mV, three of them above the 5 mV
     limit, and the raw sigma 3.0 mV (trim bench, ss, 10 samples). The raw
-    figures carry the same stale decisions. The attempts so far:
+    figures carry the same stale decisions.
+
+    The stale decisions turned out not to set the residual. A successive
+    approximation that gets either answer within 1.5 mV of balance still
+    ends within half a step and that margin, and the samples that missed
+    had taken decisions 4 to 10 mV from balance. Those came from the
+    calibration input path (Section 4.14) and from kickback through unequal
+    pass gates (Section 4.16). The attempts:
 
     a. 0.3 um regenerating NMOS with units of 1.4 fF: span 22 to 28.5 mV at
        ss, 0.55 V (Section 4.9);
     b. units of 2.7 fF: span 46 mV at ss, but the output load sets the
        9 ns time constant;
     c. b with SREF restored before each read (Section 4.11): the history is
-       gone, the stale decisions near balance remain.
+       gone, the stale decisions near balance remain;
+    d. c with the calibration path of Section 4.14: 0.1 to 12.1 mV, 4 of 40
+       samples above 5 mV, raw sigma 4.96 mV (``signoff sim
+       signoff/sirten.toml trim --corner ss``, 40 samples, commit b90f12d);
+    e. d with the pass gates of Section 4.16: 0.1 to 7.9 mV, 1 of 40
+       samples above 5 mV, raw sigma 5.94 mV (``signoff sim
+       signoff/sirten.toml trim --corner ss``, 40 samples, commit
+       1f7149b). Sample 24 kept code 8 with a raw offset of -7.9 mV and
+       has not been traced.
 
-    A small preamplifier ahead of the latch, which would carry the trim and
-    keep the regenerating outputs light, or a latch that regenerates while
-    its outputs are still near VDD, is the next step.
+    Kickback still reaches the inputs through the pass gates, so a small
+    preamplifier ahead of the latch, which would keep it off both paths,
+    is the next step.
 
-4.14 No search at ff and fs (open)
+4.14 Calibration input path at ff and fs
     In three mismatch samples each at ff (0.75 V and 0.55 V) and fs, every
     search ended at code 8 (1000) and the residual equalled the raw offset,
-    7 to 20 mV (trim bench, ff and fs, samples 1 to 3). The cause has not
-    been traced yet.
+    7 to 20 mV (trim bench, ff and fs, samples 1 to 3). A trim bench run at
+    ff, 0.75 V with every node saved (sample 1, commit 0a304ac) showed SAIN
+    9.2 mV below SREF when SAE rose in every calibration cycle, against
+    1 mV in a read with no difference. The switch that put VREF on SAIN was
+    gated by CAL and PCH through a NAND and an inverter, so its PMOS opened
+    an inverter delay before its NMOS, where the SREF switch opens its NMOS
+    first. At VREF the PMOS holds nearly all the channel charge, and with
+    the NMOS still on, most of its injection drained back to VREF. As PCH
+    fell SREF rose 11 mV and SAIN 2 mV, and the search took the difference
+    for latch offset.
+
+    SAIN is now fed in calibration through a copy of the whole SREF path: a
+    copy of the SREF switch on PCH and its inverse samples VREF onto the
+    stand-in capacitor, which reaches SAIN through the CAL pass gate. SAIN
+    then lies 0.3 mV from SREF at SAE in calibration (same run, commit
+    b90f12d), and the searches end at codes 7 and 8, each at the code
+    nearest the raw offset. The same fault reached the whole macro, whose
+    four muxes share the cell, as a common shift of every latch's search.
+
+    The row stays unmet for a second reason. The trim step grows with the
+    input pair's overdrive. The trimspan bench gives a mean step (the lower
+    span over 7.5 codes) of 7.0 mV at ss, 0.55 V, 15.2 mV at fs, 0.55 V,
+    17.4 mV at ff, 0.55 V and 27.7 mV at ff, 0.75 V (``signoff sim
+    signoff/sirten.toml trimspan``, commit 1f7149b).
+    A correct search leaves up to half a step, so at ff and fs a sample
+    can end 7 to 15 mV off with no fault (@FAST@). The 4-bit capacitive
+    trim with at least 40 mV of span at ss can't reach 5 mV at ff and fs,
+    so the row as written is open.
+
+4.15 Trim span run stopped at fs, 0.75 V
+    One transient of the trimspan search at fs, 0.75 V stopped with
+    'timestep too small' at node vref 55 ns in (code 15, difference
+    -175.5 mV, within 0.2 mV of the trip point). The latch sat balanced
+    with both outputs at 0.33 V, and vref, which carried only the junctions
+    of the off switches behind 2 kOhm, was the node that failed to
+    converge. The core puts 10 fF of wire on VREF, and the trimspan and
+    trim benches now carry that capacitance. The same transient then ran
+    through and the latch resolved 3 ns later, and the point gave 167.6 mV
+    (``signoff sim signoff/sirten.toml trimspan --corner fs --at
+    vdd=0.75``, commit b90f12d).
+
+    After the pass gates of Section 4.16 the whole row ran without a stop
+    (``signoff sim signoff/sirten.toml trimspan``, commit 1f7149b). The
+    table gives the span and the mid-code trip point at each point.
+
+    ======  ==========  ===========  ===============
+    Corner  Supply (V)  Span (mV)    Mid trip (mV)
+    ======  ==========  ===========  ===============
+    tt      0.55         85.4        -0.3
+    tt      0.75        172.3         2.1
+    ss      0.55         52.6        -3.8
+    ss      0.75        136.4         0.3
+    ff      0.55        130.5         2.6
+    ff      0.75        208.0         5.9
+    sf      0.55         71.5        -0.4
+    sf      0.75        155.8         1.4
+    fs      0.55        114.1         1.8
+    fs      0.75        197.1         4.3
+    ======  ==========  ===========  ===============
+
+    The span is the lower side everywhere. Code 0 trips beyond the
+    +256 mV search range at every point, at ss, 0.55 V too, where it
+    tripped at +89 mV before the wider pass gates.
+
+4.16 Kickback through unequal pass gates
+    With the calibration path of Section 4.14, four of 40 samples at ss
+    still missed (Section 4.13, attempt d). Traces of samples 13 and 25
+    showed SAIN and SREF equal to 0.5 mV when SAE rose, but during the
+    decision the kickback moved SAIN against SREF by up to +10 mV in a read
+    and -9 mV in calibration. The kickback returns through the pass gate
+    in front of each input, at ss mostly through its PMOS at a gate drive
+    of about 0.45 V, where the mismatch of the 1 um by 0.13 um devices
+    gives each path its own transient. A read goes through the word's pass
+    gate and calibration through the CAL pass gate, so the search trimmed
+    out a transient that reads do not see. In a nominal scratch bench at
+    ss the two paths differed by only 1.6 mV, and the calibration unit
+    moved the trip point by 2.4 mV against a code step of 4.8 to 5.4 mV.
+
+    Every PMOS pass gate of the mux and its copies on SREF is now 3 um by
+    0.2 um. Samples 13, 22, 25 and 27, which had given -7.9, -7.9, -12.1
+    and -7.9 mV, gave -1.9, +0.1, +0.1 and -3.9 mV (their signoff decks
+    rerun with the new mux, commit 1f7149b). Over 40 samples the worst
+    residual fell from 12.1 to 7.9 mV (Section 4.13, attempt e). Read
+    access at ss is 37.1 ns (access bench, ss), half-select 1.3 mV at
+    0.55 V and 7.2 mV at 0.75 V (halfselect bench, ss), and the trim span
+    is met at all ten points (Section 4.15), all at commit 1f7149b.
 
 5. Simulation
 =============
