@@ -233,19 +233,30 @@ its fix. Figures name the run that showed them.
     copy of the SREF switch on PCH and its inverse samples VREF onto the
     stand-in capacitor, which reaches SAIN through the CAL pass gate. SAIN
     then lies 0.3 mV from SREF at SAE in calibration (same run, commit
-    b90f12d), and the searches end at codes 7 and 8, each at the code
-    nearest the raw offset. The same fault reached the whole macro, whose
-    four muxes share the cell, as a common shift of every latch's search.
+    b90f12d), and the searches end at codes 7 and 8. The same fault
+    reached the whole macro, whose four muxes share the cell, as a common
+    shift of every latch's search.
 
     The row stays unmet for a second reason. The trim step grows with the
     input pair's overdrive. The trimspan bench gives a mean step (the lower
     span over 7.5 codes) of 7.0 mV at ss, 0.55 V, 15.2 mV at fs, 0.55 V,
     17.4 mV at ff, 0.55 V and 27.7 mV at ff, 0.75 V (``signoff sim
     signoff/sirten.toml trimspan``, commit 1f7149b).
-    A correct search leaves up to half a step, so at ff and fs a sample
-    can end 7 to 15 mV off with no fault (@FAST@). The 4-bit capacitive
-    trim with at least 40 mV of span at ss can't reach 5 mV at ff and fs,
-    so the row as written is open.
+    The step from code 8 to code 7 is larger still, 45 to 53 mV at ff,
+    0.75 V and about 23 mV at fs, 0.55 V in the samples below. A correct
+    search leaves up to half a step, and every search of the row's run
+    ended at the code nearest the raw offset. The residual was 16.1, 3.9
+    and 20.6 mV at ff, 0.75 V and 6.9 mV in each sample at fs, 0.55 V
+    (``signoff sim signoff/sirten.toml trim --corner ff,fs``, 3 samples,
+    commit 1f7149b). A 4-bit capacitive trim with at least 40 mV of span
+    at ss can't reach 5 mV at ff and fs, so the row stays open as written.
+
+    The offsets bench at ff, 0.75 V ended at codes 8, 7, 8 and 7 for the
+    planted offsets of +30, -30, +10 and -10 mV (``signoff sim
+    signoff/sirten.toml offsets --corner ff``, commit 1f7149b). The codes
+    rise with the offset, but +10 and +30 mV share a code, and so do -30
+    and -10 mV, because 20 mV is less than one step there. That run counts
+    two pairs out of order, and the trim_wiring row is judged at tt only.
 
 4.15 Trim span run stopped at fs, 0.75 V
     One transient of the trimspan search at fs, 0.75 V stopped with
@@ -303,7 +314,9 @@ its fix. Figures name the run that showed them.
     residual fell from 12.1 to 7.9 mV (Section 4.13, attempt e). Read
     access at ss is 37.1 ns (access bench, ss), half-select 1.3 mV at
     0.55 V and 7.2 mV at 0.75 V (halfselect bench, ss), and the trim span
-    is met at all ten points (Section 4.15), all at commit 1f7149b.
+    is met at all ten points (Section 4.15). The function run at tt read
+    with 0 bit errors (``signoff sim signoff/sirten.toml function --corner
+    tt``). All of these ran at commit 1f7149b.
 
 5. Simulation
 =============
