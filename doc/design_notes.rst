@@ -220,9 +220,8 @@ its fix. Figures name the run that showed them.
     search ended at code 8 (1000) and the residual equalled the raw offset,
     7 to 20 mV (trim bench, ff and fs, samples 1 to 3). A trim bench run at
     ff, 0.75 V with the latch, mux and trim nodes saved (sample 1, commit
-    0a304ac) showed SAIN
-    9.2 mV below SREF when SAE rose in every calibration cycle, against
-    1 mV in a read with no difference. The switch that put VREF on SAIN was
+    0a304ac) showed SAIN 9.2 mV below SREF when SAE rose in every
+    calibration cycle, against 1 mV in a read with no difference. The switch that put VREF on SAIN was
     gated by CAL and PCH through a NAND and an inverter, so its PMOS opened
     an inverter delay before its NMOS, where the SREF switch opens its NMOS
     first. At VREF the PMOS holds nearly all the channel charge, and with
