@@ -46,6 +46,10 @@ Xldn  ldn cal_done vload 0 sg13g2_inv_1
 
 .tran 1n {sequence_end} 0 2n
 
+* trim codes and latch inputs, for runs that read wrongly
+.save v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15)
+.save v(xdut.calr) v(xdut.xcore.sae) v(xdut.xcore.sain0) v(xdut.xcore.sref0) v(xdut.xcore.sain1) v(xdut.xcore.sref1) v(xdut.xcore.sain2) v(xdut.xcore.sref2) v(xdut.xcore.sain3) v(xdut.xcore.sref3)
+
 .control
 set num_threads=1
 run
@@ -53,6 +57,8 @@ rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(q0) v(q1) v(q2) v(q3) v(cal_done) v(clk) v(rst_n)
+wrdata trims.txt v(xdut.calr) v(xdut.xcore.sae) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15)
+wrdata sense.txt v(xdut.xcore.sain0) v(xdut.xcore.sref0) v(xdut.xcore.sain1) v(xdut.xcore.sref1) v(xdut.xcore.sain2) v(xdut.xcore.sref2) v(xdut.xcore.sain3) v(xdut.xcore.sref3)
 quit
 .endc
 .end

@@ -223,8 +223,8 @@ def stimulus(name):
                  f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     lines.append("Rpin_clk src_clk clk 2k")
     lines.append("")
-    lines.append("* initial states of the cells that the run reads or disturbs")
-    lines += state_lines(touched_state(name), ARRAY)
+    lines.append("* initial states of every cell")
+    lines += state_lines(run_state(name), ARRAY)
     lines.append("")
     lines.append("* RWLM fall of every read")
     for number, read in enumerate(expected_reads(name)):
@@ -240,14 +240,14 @@ def stimulus(name):
     return "\n".join(lines) + "\n"
 
 
-def touched_state(name):
-    """Initial states of the rows that the sequence writes or reads.
+def run_state(name):
+    """Initial states of every cell.
 
-    A write half-selects every cell of its row, so the whole row is set. Each
-    .ic value slows the initial solution, and the other rows are never seen.
+    A cell left without one starts at its metastable point from the
+    operating point and resolves during the run, which stopped the function
+    run at tt, 0.75 V. Only q is set, so 256 values cost less than both nodes.
     """
-    rows = {access.row for access in SEQUENCES[name]()}
-    return {(row, col): bit for (row, col), bit in initial_state(name).items() if row in rows}
+    return initial_state(name)
 
 
 def state_lines(state, array):

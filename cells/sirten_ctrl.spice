@@ -18,8 +18,8 @@ XNT1 x    G    db   VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XPT1 x    GB   db   VDD  sg13_lv_pmos w=0.6u  l=0.13u
 
 * forward and feedback inverters
-XPF  Q    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNF  Q    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPF  Q    x    VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ an address drives about 20 um of predecode gates
+XNF  Q    x    VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 XPK  QB   Q    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ also drives QB's own loads
 XNK  QB   Q    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
@@ -83,24 +83,24 @@ XLDN DONEI G GB DONE DONEB VDD VSS sirten_ctrl_latch
 * Strobe qualification
 * ----------------------------------------------------------------------------
 * WELB = NAND(WE, not RE, DONE): a cycle with both strobes is ignored
-XPW1 WELB WEQ  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPW2 WELB REQB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPW3 WELB DONE VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNW1 WELB WEQ  nw1  VSS  sg13_lv_nmos w=0.6u  l=0.13u   $ three-high stack
-XNW2 nw1  REQB nw2  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XNW3 nw2  DONE VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XPW4 WEL  WELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNW4 WEL  WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPW1 WELB WEQ  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPW2 WELB REQB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPW3 WELB DONE VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNW1 WELB WEQ  nw1  VSS  sg13_lv_nmos w=1.2u  l=0.13u   $ three-high stack
+XNW2 nw1  REQB nw2  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XNW3 nw2  DONE VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPW4 WEL  WELB VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ four NAND3 predecodes and the WEN gate
+XNW4 WEL  WELB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
 * RELB = NAND(RE, not WE, DONE)
-XPR1 RELB REQ  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPR2 RELB WEQB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPR3 RELB DONE VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNR1 RELB REQ  nr1  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XNR2 nr1  WEQB nr2  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
-XPR4 REL  RELB VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNR4 REL  RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPR1 RELB REQ  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPR2 RELB WEQB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XPR3 RELB DONE VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNR1 RELB REQ  nr1  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XNR2 nr1  WEQB nr2  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPR4 REL  RELB VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ four NAND3 predecodes
+XNR4 REL  RELB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
 * write driver enable WEN = AND(CLK, WEL)
 XPE1 wenb CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u

@@ -15,109 +15,109 @@
 * ----------------------------------------------------------------------------
 * Complements
 * ----------------------------------------------------------------------------
-XPI0 A0B  AL0  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI0 A0B  AL0  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPI1 A1B  AL1  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI1 A1B  AL1  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPI2 A2B  AL2  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI2 A2B  AL2  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPI3 A3B  AL3  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI3 A3B  AL3  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI0 A0B  AL0  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ four NAND3 or two NAND2 predecodes
+XNI0 A0B  AL0  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPI1 A1B  AL1  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XNI1 A1B  AL1  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPI2 A2B  AL2  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XNI2 A2B  AL2  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPI3 A3B  AL3  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XNI3 A3B  AL3  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 XPI4 S0B  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNI4 S0B  WSL0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XPI5 S1B  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XNI5 S1B  WSL1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 * strobe complements for the word selects
-XPI6 WELB WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ drives four NOR2 inputs
-XNI6 WELB WEL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPI7 RELB REL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ drives four NOR2 inputs
-XNI7 RELB REL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI6 WELB WEL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives four NOR2 inputs
+XNI6 WELB WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPI7 RELB REL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives four NOR2 inputs
+XNI7 RELB REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * A1:A0 with the write strobe, P0WB = NAND3(a1, a0, WEL), active low
 * ----------------------------------------------------------------------------
-XP1W0 P0WB0 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u   $ four row NOR2 inputs, static
-XP2W0 P0WB0 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3W0 P0WB0 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1W0 P0WB0 A1B  yw0a VSS  sg13_lv_nmos w=1.2u  l=0.13u   $ three-high stack, settles in the low phase
-XN2W0 yw0a A0B  yw0b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3W0 yw0b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1W0 P0WB0 A1B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ four row NOR2 inputs, settles before the edge at ss
+XP2W0 P0WB0 A0B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3W0 P0WB0 WEL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1W0 P0WB0 A1B  yw0a VSS  sg13_lv_nmos w=2.4u  l=0.13u   $ three-high stack, settles in the low phase
+XN2W0 yw0a A0B  yw0b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3W0 yw0b WEL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1W1 P0WB1 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2W1 P0WB1 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3W1 P0WB1 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1W1 P0WB1 A1B  yw1a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2W1 yw1a AL0  yw1b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3W1 yw1b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1W1 P0WB1 A1B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2W1 P0WB1 AL0  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3W1 P0WB1 WEL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1W1 P0WB1 A1B  yw1a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2W1 yw1a AL0  yw1b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3W1 yw1b WEL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1W2 P0WB2 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2W2 P0WB2 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3W2 P0WB2 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1W2 P0WB2 AL1  yw2a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2W2 yw2a A0B  yw2b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3W2 yw2b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1W2 P0WB2 AL1  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2W2 P0WB2 A0B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3W2 P0WB2 WEL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1W2 P0WB2 AL1  yw2a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2W2 yw2a A0B  yw2b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3W2 yw2b WEL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1W3 P0WB3 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2W3 P0WB3 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3W3 P0WB3 WEL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1W3 P0WB3 AL1  yw3a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2W3 yw3a AL0  yw3b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3W3 yw3b WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1W3 P0WB3 AL1  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2W3 P0WB3 AL0  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3W3 P0WB3 WEL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1W3 P0WB3 AL1  yw3a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2W3 yw3a AL0  yw3b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3W3 yw3b WEL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * A1:A0 with the read strobe, P0RB = NAND3(a1, a0, REL), active low
 * ----------------------------------------------------------------------------
-XP1R0 P0RB0 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2R0 P0RB0 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3R0 P0RB0 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1R0 P0RB0 A1B  yr0a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2R0 yr0a A0B  yr0b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3R0 yr0b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1R0 P0RB0 A1B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2R0 P0RB0 A0B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3R0 P0RB0 REL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1R0 P0RB0 A1B  yr0a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2R0 yr0a A0B  yr0b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3R0 yr0b REL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1R1 P0RB1 A1B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2R1 P0RB1 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3R1 P0RB1 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1R1 P0RB1 A1B  yr1a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2R1 yr1a AL0  yr1b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3R1 yr1b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1R1 P0RB1 A1B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2R1 P0RB1 AL0  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3R1 P0RB1 REL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1R1 P0RB1 A1B  yr1a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2R1 yr1a AL0  yr1b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3R1 yr1b REL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1R2 P0RB2 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2R2 P0RB2 A0B  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3R2 P0RB2 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1R2 P0RB2 AL1  yr2a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2R2 yr2a A0B  yr2b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3R2 yr2b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1R2 P0RB2 AL1  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2R2 P0RB2 A0B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3R2 P0RB2 REL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1R2 P0RB2 AL1  yr2a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2R2 yr2a A0B  yr2b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3R2 yr2b REL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
-XP1R3 P0RB3 AL1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP2R3 P0RB3 AL0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP3R3 P0RB3 REL  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN1R3 P0RB3 AL1  yr3a VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN2R3 yr3a AL0  yr3b VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XN3R3 yr3b REL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XP1R3 P0RB3 AL1  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP2R3 P0RB3 AL0  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP3R3 P0RB3 REL  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN1R3 P0RB3 AL1  yr3a VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN2R3 yr3a AL0  yr3b VSS  sg13_lv_nmos w=2.4u  l=0.13u
+XN3R3 yr3b REL  VSS  VSS  sg13_lv_nmos w=2.4u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * A3:A2, P1SB = NAND2(a3, a2), active low
 * ----------------------------------------------------------------------------
-XP1S0 P1SB0 A3B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ sixteen row NOR2 inputs, static
-XP2S0 P1SB0 A2B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XN1S0 P1SB0 A3B  ys0  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN2S0 ys0  A2B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP1S0 P1SB0 A3B  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ eight row NOR2 inputs, settles before the edge at ss
+XP2S0 P1SB0 A2B  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XN1S0 P1SB0 A3B  ys0  VSS  sg13_lv_nmos w=4u    l=0.13u
+XN2S0 ys0  A2B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1S1 P1SB1 A3B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XP2S1 P1SB1 AL2  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XN1S1 P1SB1 A3B  ys1  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN2S1 ys1  AL2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP1S1 P1SB1 A3B  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XP2S1 P1SB1 AL2  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XN1S1 P1SB1 A3B  ys1  VSS  sg13_lv_nmos w=4u    l=0.13u
+XN2S1 ys1  AL2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1S2 P1SB2 AL3  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XP2S2 P1SB2 A2B  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XN1S2 P1SB2 AL3  ys2  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN2S2 ys2  A2B  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP1S2 P1SB2 AL3  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XP2S2 P1SB2 A2B  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XN1S2 P1SB2 AL3  ys2  VSS  sg13_lv_nmos w=4u    l=0.13u
+XN2S2 ys2  A2B  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
-XP1S3 P1SB3 AL3  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XP2S3 P1SB3 AL2  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
-XN1S3 P1SB3 AL3  ys3  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XP1S3 P1SB3 AL3  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XP2S3 P1SB3 AL2  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XN1S3 P1SB3 AL3  ys3  VSS  sg13_lv_nmos w=4u    l=0.13u
+XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
 * ----------------------------------------------------------------------------
 * Word decode, WDB = NAND2(s1, s0)

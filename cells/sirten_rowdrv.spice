@@ -13,16 +13,16 @@
 * ----------------------------------------------------------------------------
 * Write word line, WWL = NOR2(P0WB, P1SB)
 * ----------------------------------------------------------------------------
-XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ two-high stack, 32 row pass gates and wire in the 50 ns low phase
-XPW2 WWL  P1SB pw   VDD  sg13_lv_pmos w=3u    l=0.13u
+XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 32 row pass gates, up before the edge at ss
+XPW2 WWL  P1SB pw   VDD  sg13_lv_pmos w=6u    l=0.13u
 XNW1 WWL  P0WB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
 XNW2 WWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
 
 * ----------------------------------------------------------------------------
 * Read word line, RWL = NOR2(P0RB, P1SB)
 * ----------------------------------------------------------------------------
-XPR1 pr   P0RB VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ two-high stack, 16 read gates, four RWLM gates and wire
-XPR2 RWL  P1SB pr   VDD  sg13_lv_pmos w=3u    l=0.13u
+XPR1 pr   P0RB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 16 read gates and four RWLM gates, up before the edge at ss
+XPR2 RWL  P1SB pr   VDD  sg13_lv_pmos w=6u    l=0.13u
 XNR1 RWL  P0RB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
 XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
 

@@ -633,6 +633,168 @@ its fix. Figures name the run that showed them.
     codes 0, 7, 6 and 5, two pairs out of order, so the row failed; that
     copy is the planted fault ``crossed_trim_wires``.
 
+5.21 Whole macro at the other corners
+    The function deck was run at five more points on commit 0a304ac, with
+    the benches' own settings (``signoff sim signoff/sirten.toml function
+    --corner C --at vdd=V`` on copies of the configuration that differ
+    only in name, three runs at a time, eight to thirteen runs on the
+    machine). The deck also wrote the trim codes, SAE and the latch inputs,
+    and the codes below are those at the CAL_DONE rise.
+
+    ==========  ==========  ==========  ==========  ===================
+    Point       Bit errors  Cal cycles  Per cycle   Codes, latches 0-3
+    ==========  ==========  ==========  ==========  ===================
+    ss, 0.55 V  4           11          644.4       0111 (all four)
+    ff, 0.75 V  0           11          745.6       1000 (all four)
+    sf, 0.55 V  0           11          793.8       1000 (all four)
+    fs, 0.55 V  0           11          697.2       1000 (all four)
+    tt, 0.75 V  --          --          --          stopped at 63.0 ns
+    ==========  ==========  ==========  ==========  ===================
+
+    The macro no longer reads 1111 at ff (Section 5.16), so the hold cycles
+    of Section 5.19 mended it. Without mismatch the four latches are equal
+    and all of them end at the middle codes 7 or 8, so these runs say
+    nothing about the searches that end at code 8 in the trim bench at ff
+    and fs (Section 4.14). The failures at ss and at tt, 0.75 V are given
+    in Sections 5.22 and 5.23.
+
+5.22 Row path too slow at ss
+    At ss, 0.55 V the two wrong reads were the first read after the writes
+    (word 0 of row 0, expected 1010) and the read of word 3 of row 12
+    (expected 1100). In both, every bit read 0 and SAIN sat 47 mV above
+    SREF at SAE, as for a stored 0. RWLM of those reads fell 43.6 and
+    36.0 ns after the rising edge, and SAE rose 38.7 ns after it. Reads
+    of the row read last fell at 13 to 15.5 ns and gave 67 to 71 mV of
+    signal, and reads of a new row fell at 26 to 27 ns and gave only 6 to
+    22 mV.
+
+    A 22-cycle copy with a write to row 15, then reads of rows 0, 12 and 15,
+    with every node saved (ngspice on the deck that ``signoff sim`` wrote,
+    ss, 0.55 V), showed where the time goes. Times are from the rising edge
+    of the cycle that uses the address. The input latches reopen 23 ns
+    after the falling edge, and each stage after them took 10 to 18 ns.
+
+    ==========================================  ==========
+    Event                                       Time, ns
+    ==========================================  ==========
+    latches reopen (G rises)                    -25.8
+    latched address AL                          -14 to -16
+    address complements A0B to A3B              -1 to -3
+    row predecode P1SB                          +8
+    REL, first read after a write               +0.4
+    P0RB, first read after a write              +17.6
+    RWL of the new row                          +18.7 to +35.4
+    RWLM                                        +26.5 to +43.2
+    SAE                                         +38.7
+    WWL of the first write after calibration    +34.5
+    WCOL of the same write                      +40.0
+    ==========================================  ==========
+
+    The latch outputs, the complements and the strobes were 0.6/0.3 um
+    inverters driving 9 to 11 um of gates each, and the row NOR2 pulled up
+    a word line through a two-high stack of 3 um PMOS. The first write
+    after calibration also failed (its cells kept their initial state),
+    since WWL and WCOL rose too late for the write's 28 ns at ss. The
+    replica path that times SAE starts at the clock, not the address, so it
+    can't wait for a late word line.
+
+    The path was resized, with no device added: the latch output inverters
+    of ``sirten_ctrl`` to 2.4/1.2 um, its WEL and REL inverters to 2.4/1.2
+    um and their NAND3 to 1.2 um, the address complements of
+    ``sirten_predec`` to 2.4/1.2 um and its strobe complements to
+    1.2/0.6 um, the NAND3 predecodes to 2/2.4 um, the NAND2 predecodes to
+    4 um, and the row NOR2 PMOS of ``sirten_rowdrv`` to 6 um. After it the
+    function run at ss, 0.55 V read 2 bits wrong, calibration took 12
+    cycles and the codes were 0111 (653.8 iterations per cycle), and at tt
+    it read 0 bits wrong in 11 cycles (772.6 per cycle, both ``signoff
+    sim``, every cell of the untouched rows still without an initial
+    state). The remaining wrong read at ss is again word 0 of row 0, which
+    read 1111. The 22-cycle copy of Section 5.24 at ss read its first write
+    back as the initial state of the cells, so the first write after
+    calibration still fails at ss. Its WE pin changes with the address,
+    so the write strobe's own path (WE latch, the WEL NAND3, the WELB
+    inverter and the word select NOR2 with its two-high 1.2 um PMOS ahead
+    of WCOL) lies in series. This is open. Wider word select NOR2 (cs and
+    es) and a stronger WELB inverter are the next step, and no run has
+    been made with them.
+
+5.23 Cells left at their metastable point
+    At tt, 0.75 V the function run stopped with 'timestep too small' at
+    63.0 ns, before reset release, with no node named. A copy of its deck
+    cut at 70 ns with every node saved stopped at 61.8 ns. Since Section
+    5.18 only the five rows that the function run touches had initial
+    states, and the operating point had left all 176 cells of the other
+    eleven rows with both nodes at 0.353 V, their metastable point. In the
+    last accepted steps those cells were resolving together (q of rows 4
+    and 7 falling from 0.34 to 0.29 V in 2 ns, qb rising). The macro decks
+    now set q of every cell, 256 values, as the core benches do; the
+    pattern deck already set every row. The function run at tt, 0.55 V
+    with it read 0 bits wrong, calibration took 11 cycles and the
+    run cost 772.1 iterations per cycle (``signoff sim signoff/sirten.toml
+    function --corner tt``), against 772.6 with the 80 values before.
+
+5.24 Cost of the pattern run, attempts
+    A whole pattern run costs 166 cycles times the iterations per cycle
+    at 21 ms each. Before the attempts, the first 50 cycles of the pattern
+    deck at tt, 0.55 V on commit 0a304ac were run with gear, a 2 ns maximum
+    step and ``xtrtol=7`` (ngspice on a copy of the deck that ``signoff
+    sim`` wrote, cut at 5 us), where Section 5.17 had stopped a whole run at
+    4.9155 us. It ran to the end with no stop, at 19,080 iterations (381.6
+    per cycle) in 12.9 minutes, so that stop belonged to the circuit of its
+    day.
+
+    Each attempt is judged on a 22-cycle copy of the pattern deck
+    (calibration, writes of words 0 and 1 of row 0, the second with late
+    pins, and both read back), built from the cells as ``signoff sim``
+    writes them, at tt and ss, 0.55 V and ff, 0.75 V, then by one whole
+    pattern run at tt, 0.55 V. ngspice clamps every per-point iteration
+    limit below 100 up to 100, so ``itl4`` changes anything only above it.
+
+    Attempt 1 is gear, a 2 ns maximum step, ``set xtrtol=7`` and
+    ``itl4=500``, on the resized periphery of Section 5.22 with every cell
+    set (Section 5.23). The copy ran through at all three points.
+
+    ==========  ==========  ===========  ==========  ==========  =========
+    Point       Iterations  Time points  Per cycle   Bit errors  CPU, s
+    ==========  ==========  ===========  ==========  ==========  =========
+    tt, 0.55 V  8,485       2,011        385.7       0           304
+    ss, 0.55 V  7,492       1,691        340.5       4           283
+    ff, 0.75 V  10,088      2,445        458.5       0           353
+    ==========  ==========  ===========  ==========  ==========  =========
+
+    The four wrong bits at ss are the first write after calibration
+    (Section 5.22), not the solver. The whole pattern run at tt, 0.55 V
+    with the same settings (``signoff sim`` on a copy of the configuration
+    with the pattern bench's limit raised to 150 minutes, eight to eleven
+    runs on the machine) stopped with 'timestep too small' at 3.3121 us,
+    no node named, after 38,678 iterations over 2,909 time points (1,186
+    per cycle so far) in 14.7 minutes and 876 CPU seconds. That is 13.3
+    iterations a point, against 4.2 on the copy, which points to many
+    points that ran into the iteration limit before the stop, and with
+    ``itl4=500`` each such point costs 500 iterations in place of 100. The
+    raised limit made those points dearer and did not prevent the stop. The whole run at ff, 0.75 V with
+    the same settings stopped the same way at 3.3562 us, after 46,716
+    iterations over 3,734 points (1,390 per cycle so far), 11.6 minutes
+    and 693 CPU seconds. Attempt 1 is not kept, and the pattern deck keeps
+    its own settings.
+
+    The stop at tt came 12.1 ns after the falling edge that ends the write of
+    word 2 of row 3. WWL3 was still high, and WCOL2 fell slowly, from 0.55
+    to 0.35 V over the 9 ns after the edge, while the input latches at tt
+    reopen 6.4 ns after it (Section 5.17). WCOL is pulled down by a 1 um
+    NMOS against 32 column gates, and it also rose slowly (half the supply
+    about 7 ns after the rising edge). A column select still half on when
+    the next address reaches the word lines leaves cells of the written
+    word half-written, which is the kind of slowly resolving node that
+    stopped the run at tt, 0.75 V (Section 5.23). A WCOL driver that
+    returns within the reopen delay, so that no write is in progress when
+    the latches reopen, is the next attempt. At ff the stop came 6.2 ns
+    after the rising edge of the next write (word 0 of row 4), while its
+    cells were flipping. After the falling edge before it WWL4 rose 3.5 ns
+    after the clock, when WCOL2 of the word just written was still at
+    0.24 V. No run has been made with a faster WCOL, because this
+    session's run counts were used up.
+
 6. Layout
 =========
 

@@ -66,14 +66,13 @@ def test_stimulus_measures_the_rwlm_of_each_read():
     text = sequence.stimulus("function")
     first = sequence.expected_reads("function")[0]
     assert f".meas tran rf0 when v(xdut.xcore.rwlm{first.rwlm})" in text
-    assert text.count(".ic ") == 80
+    assert text.count(".ic ") == 256
 
 
-def test_initial_states_cover_every_row_the_run_touches_once():
+def test_initial_states_cover_every_cell_once():
     for name in sequence.SEQUENCES:
-        rows = {access.row for access in sequence.SEQUENCES[name]()}
         lines = [line for line in sequence.stimulus(name).splitlines() if line.startswith(".ic ")]
-        assert len(lines) == 16 * len(rows)
+        assert len(lines) == len(set(lines)) == sequence.ROWS * sequence.ROWS
         assert all(line.count("v(") == 1 and line.split("(")[1].split(")")[0].endswith(".q") for line in lines)
 
 
