@@ -795,6 +795,34 @@ its fix. Figures name the run that showed them.
     0.24 V. No run has been made with a faster WCOL, because this
     session's run counts were used up.
 
+5.25 Whole pattern runs outside CI
+    Since no attempt held, the pattern deck keeps its own settings (gear,
+    ``trtol`` 1, a 2 ns maximum step). It now also writes the word lines,
+    word selects and strobes, so that a wrong read can be traced. The
+    runs below are ``signoff sim`` on copies of the configuration with the
+    pattern bench's limit raised to 150 minutes, three at a time, eight to
+    eleven runs on the machine.
+
+    ==========  ==========  ===================  =====  =========  =========  ======
+    Point       Settings    Result               Cal    Per cycle  Wall, min  CPU, s
+    ==========  ==========  ===================  =====  =========  =========  ======
+    tt, 0.55 V  attempt 1   stopped, 3.3121 us   --     1,186      14.7       876
+    ff, 0.75 V  attempt 1   stopped, 3.3562 us   --     1,390      11.6       693
+    ss, 0.55 V  attempt 1   stopped, 16.2927 us  12     853        34.4       2,065
+    tt, 0.55 V  deck's own  0 of 260 bits wrong  11     842.6      71.1       4,270
+    ==========  ==========  ===================  =====  =========  =========  ======
+
+    Per-cycle figures of stopped runs are up to the stop. The run at ss
+    stopped four cycles before its end, so signoff printed no figure.
+    Sampled just before the next rising edge, 62 of its 65 reads had been
+    made and only one was wrong, in all four bits: word 0 of row 0, the
+    first write after calibration (Section 5.22). No run at ss or ff with
+    the deck's own settings was made, because this session's count of
+    whole pattern runs was used up. The run at tt took 139,868 iterations
+    over 35,706 time points. At 842.6 iterations per cycle and 21 ms each a
+    pattern run costs about 49 minutes alone, so the fifteen points of the
+    row would cost CI about 12 CPU hours with these settings.
+
 6. Layout
 =========
 
