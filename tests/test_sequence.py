@@ -2,6 +2,7 @@
 # test_sequence.py    pin sequences of the macro benches
 # ----------------------------------------------------------------------------
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -121,7 +122,7 @@ def test_storage_node_is_the_flat_name_of_each_cell_q():
 def test_initial_states_name_nets_of_the_extracted_array():
     netlist = ROOT / "build" / "extracted" / "sirten_array.spice"
     if not netlist.exists():
-        pytest.skip("no extracted array; `signoff extract signoff/sirten.toml sirten_array` writes it")
+        subprocess.run(["signoff", "extract", "signoff/sirten.toml", "sirten_array"], cwd=ROOT, check=True)
     nets = set(netlist.read_text().split())
     for name in (*sequence.SEQUENCES, *sequence.STATES):
         text = sequence.stimulus(name) if name in sequence.SEQUENCES else sequence.core_state(name)
