@@ -129,18 +129,20 @@ in the following table.
      - A hold cycle follows every code change, so no decision is used
        from a cycle whose code changed (design notes, Section 5.19).
      - The controller's testbench latch decides wrongly in such a cycle
-       (logic_bench; the old controller fails with 36 failures); the
-       project's row ``offset_calibrated_fast`` (trim at ff and fs, 3
-       samples) is open, since every search there ended at code 1000
-       (design notes, Section 4.14).
+       (logic_bench; the old controller fails with 36 failures). The
+       function run no longer reads 1111 at ff (design notes, Section
+       5.21). The project's row ``offset_calibrated_fast`` (trim at ff and
+       fs, 3 samples) stays open at 20.6 mV, since the trim step there is
+       15 to 53 mV and a correct search leaves up to half of it (design
+       notes, Section 4.14).
    * - DR12
      - Minimum-length NMOS at ss, 0 C give a quarter of the current of
        0.3 um devices, so the latch makes no decision.
      - high
      - Every regenerating or switching NMOS of the latch at 0.3 um, its
        PMOS at 0.2 um about five times as wide.
-     - read_access at ss (37.99 ns in ``signoff sim`` on the sense
-       branch), trim_span at every point, offset_calibrated at ss (open).
+     - read_access and trim_span in CI; offset_calibrated at ss (open,
+       7.9 mV over 40 samples, design notes, Section 4.13).
    * - DR13
      - Every bench ran its transient twice, on the slow solver at a tight
        ``reltol``.
@@ -148,8 +150,9 @@ in the following table.
      - ``quit`` in every control block, KLU, the default ``reltol`` in the
        whole-macro benches only, pin wire loads, and a periphery cut of
        116 transistors (design notes, Section 5.14).
-     - ``function`` prints ``newton_per_cycle``; the pattern rows stay in
-       ``signoff/pending``.
+     - The project's row ``function_cost`` holds ``newton_per_cycle`` of
+       the function run at tt to at most 1000, so a change that doubles
+       the cost fails CI; the pattern rows stay in ``signoff/pending``.
    * - DR14
      - Row-major pattern reads repeat the expected word at 15 row
        boundaries, so a latch that keeps its old decision passes there.
@@ -163,15 +166,19 @@ in the following table.
        CI cannot hold all 15 runs.
      - high
      - Not met. The input latches and initial conditions were changed
-       (DR16, DR17); with the benches' own settings a 22-cycle copy still
-       costs about 699 iterations per cycle.
-     - Design notes, Section 5.17; ``pattern`` stays in
+       (DR16, DR17). A whole pattern run at tt with the benches' own
+       settings read 0 of 260 bits wrong at 842.6 iterations per cycle,
+       about 49 minutes alone; gear with ``xtrtol=7`` and ``itl4=500``
+       held on a 22-cycle copy and stopped every whole run.
+     - Design notes, Sections 5.17, 5.24 and 5.25; ``pattern`` stays in
        ``signoff/pending``.
    * - DR16
      - 512 ``.ic`` values slow every initial solution.
      - medium
-     - One ``.ic`` per cell on q, only on the rows a macro run touches (80
-       for function, 256 for pattern).
+     - One ``.ic`` per cell on q. Setting only the rows a run touches left
+       the other cells at their metastable point, which stopped the
+       function run at tt, 0.75 V, so every cell is set again (design
+       notes, Section 5.23).
      - ``tests/test_sequence.py`` counts the values; the initial solution
        time was not measured apart.
    * - DR17
@@ -182,16 +189,19 @@ in the following table.
        delay whose long device is kept off CLKD. Trap still stops, and
        gear with ``xtrtol=7`` stopped a whole pattern run at 4.9155 us, so
        the benches keep their settings.
-     - Design notes, Section 5.17 (three of the fifteen points run on a
-       22-cycle copy).
+     - Design notes, Sections 5.17 and 5.24 (three of the fifteen points
+       run on a 22-cycle copy); the whole runs stopped while a write's
+       column select was still falling as the input latches reopened,
+       which is open.
    * - DR18
      - The sense latch is still the first cut at ss, and every word reads
        1111 there.
      - high
      - As DR12, with 2.7 fF trim units and SAE ended sooner at ss.
-     - read_access and trim_span met outside CI; offset_calibrated at ss
-       open at 12.1 mV over 10 samples (design notes, Section 4.13); no
-       whole-macro run at ss since.
+     - read_access and trim_span in CI; offset_calibrated at ss open
+       (design notes, Section 4.13). The function run at ss, 0.55 V
+       outside CI read 2 bits wrong after the row path resize (design
+       notes, Section 5.22), so the whole macro still fails at ss.
    * - DR19
      - The trim bench is the costliest bench in CI and cuts SAE short.
      - medium
@@ -235,8 +245,9 @@ reading the plan; the others came from simulation of the first cut.
      - All four internal nodes reset; outputs buffered by equal inverters,
        since an SR gate loads them by its stored state.
      - Scratch history bench (trip point after a forced 0 and a forced 1).
-       At tt about 19 mV of history remains; at ss the latch makes no
-       reliable small-signal decision. Listed in ``signoff/pending``.
+       At tt about 19 mV of history remains. SREF is now restored before
+       each read (design notes, Section 4.11), and ``trim`` and
+       ``trimspan`` at ss cover the latch's small-signal decisions.
    * - R3
      - Latch kickback pulls SAIN about 125 mV and SREF about 90 mV at ss,
        which flips a 20 mV input.
@@ -264,3 +275,40 @@ reading the plan; the others came from simulation of the first cut.
        Section 5.13).
      - ``tests/test_netlist.py`` expands the core in ngspice and checks the
        supply of all 512 pull-ups; it fails on the old netlist.
+   * - R6
+     - In calibration the switch that put VREF on SAIN opened its PMOS
+       first, where the SREF switch opens its NMOS first, so SAIN sat
+       9.2 mV below SREF at every SAE and every search at ff and fs ended
+       at code 1000.
+     - high
+     - SAIN is fed in calibration through a copy of the whole SREF path
+       (design notes, Section 4.14).
+     - ``trim`` at ff and fs (``offset_calibrated_fast``) and at ss
+       (``offset_calibrated``).
+   * - R7
+     - Latch kickback returned through mismatched 1 um pass gates, so
+       calibration trimmed out a transient that reads do not see (up to
+       10 mV at ss).
+     - high
+     - Every PMOS pass gate of the mux and its SREF copies is 3 um by
+       0.2 um (design notes, Section 4.16).
+     - ``trim`` at ss, 40 samples: worst 7.9 mV against 12.1 mV before,
+       still above 5 mV (open).
+   * - R8
+     - At ss, 0.55 V the address took about 60 ns from the pins to RWLM,
+       so reads of a new row fell after SAE and the function run read 4
+       bits wrong.
+     - high
+     - The row path was widened with no device added (design notes,
+       Section 5.22). The first write after calibration still fails at ss
+       (2 bits wrong), which is open.
+     - ``function`` at ss outside CI; ``pattern`` at ss (stopped in CI).
+   * - R9
+     - A write's column select fell over 9 ns at tt while the input
+       latches reopened, a race with the next word line at ff and the
+       place where the cheaper solver settings stopped.
+     - medium
+     - Not yet mended; a WCOL driver that finishes within the reopen
+       delay is the next step.
+     - Design notes, Section 5.24; ``pattern`` at every point (stopped in
+       CI).
