@@ -29,18 +29,17 @@ XMCLP  calb   CAL   VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1   $ static in a re
 * ----------------------------------------------------------------------------
 
 * The PMOS carries the signal near VDD, the NMOS helps at the bottom of the
-* 300 mV read window. The latch's kickback returns through the PMOS while it
-* decides, so SAIN and SREF move apart by the mismatch of their two pass
-* gates. At 1 um and 0.13 um that left reads and calibration 6 to 10 mV apart
-* in some mismatch samples at ss, and the PMOS is now 3 um at 0.2 um.
+* 300 mV read window. A 3 um PMOS matched the kickback paths better but
+* coupled the latch kickback into the half-selected bitlines behind the off
+* gates (14.7 mV at ss, 0.55 V), so the gates stay at 1 um.
 XMP0N  RBL0  RSEL0  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ settles SAIN on 25 fF well inside precharge
-XMP0P  RBL0  rselb0 SAIN VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ low resistance and matching for the kickback
+XMP0P  RBL0  rselb0 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ settles SAIN on 25 fF well inside precharge
 XMP1N  RBL1  RSEL1  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
-XMP1P  RBL1  rselb1 SAIN VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ as XMP0P
+XMP1P  RBL1  rselb1 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
 XMP2N  RBL2  RSEL2  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
-XMP2P  RBL2  rselb2 SAIN VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ as XMP0P
+XMP2P  RBL2  rselb2 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
 XMP3N  RBL3  RSEL3  SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ as XMP0N
-XMP3P  RBL3  rselb3 SAIN VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ as XMP0P
+XMP3P  RBL3  rselb3 SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ as XMP0P
 
 * ----------------------------------------------------------------------------
 * Reference sampling
@@ -58,20 +57,20 @@ XCREF  sstore VSS   cap_cmim w=4.1u l=4.1u                      $ 26 fF, matches
 * SREF and its capacitor as between SAIN and the bitline. Without it the
 * latch kicks SAIN further than SREF at ss and flips a 20 mV input.
 XMRGN  sstore VDD   SREF VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies XMP0N
-XMRGP  sstore VSS   SREF VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ copies XMP0P
+XMRGP  sstore VSS   SREF VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies XMP0P
 
 * Off copies of every other device on SAIN, so SREF carries the same junction
 * and overlap capacitance. In a read SAIN sees three off pass gates and the
 * off stand-in gate. In calibration it sees four off pass gates, and the
 * stand-in dummy then stands for the fourth.
 XMD1N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP1N
-XMD1P  VDD   VDD    SREF VDD sg13_lv_pmos w=3u   l=0.2u  ng=3    $ copies XMP1P
+XMD1P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP1P
 XMD2N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP2N
-XMD2P  VDD   VDD    SREF VDD sg13_lv_pmos w=3u   l=0.2u  ng=3    $ copies XMP2P
+XMD2P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP2P
 XMD3N  VDD   VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMP3N
-XMD3P  VDD   VDD    SREF VDD sg13_lv_pmos w=3u   l=0.2u  ng=3    $ copies XMP3P
+XMD3P  VDD   VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMP3P
 XMDSN  VREF  VSS    SREF VSS sg13_lv_nmos w=1u   l=0.13u ng=1    $ copies XMCCN
-XMDSP  VREF  VDD    SREF VDD sg13_lv_pmos w=3u   l=0.2u  ng=3    $ copies XMCCP
+XMDSP  VREF  VDD    SREF VDD sg13_lv_pmos w=1u   l=0.13u ng=1    $ copies XMCCP
 
 * ----------------------------------------------------------------------------
 * Calibration path
@@ -87,6 +86,6 @@ XMCAN  VREF  PCH    ccal VSS sg13_lv_nmos w=2u   l=0.13u ng=2    $ copies XMRFN
 XMCAP  VREF  pchb   ccal VDD sg13_lv_pmos w=2u   l=0.13u ng=2    $ copies XMRFP
 XCCAL  ccal  VSS    cap_cmim w=4.1u l=4.1u                      $ copies XCREF
 XMCCN  ccal  CAL    SAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
-XMCCP  ccal  calb   SAIN VDD sg13_lv_pmos w=3u l=0.2u  ng=3      $ copies a bitline pass gate
+XMCCP  ccal  calb   SAIN VDD sg13_lv_pmos w=1u l=0.13u ng=1      $ copies a bitline pass gate
 
 .ends sirten_readmux

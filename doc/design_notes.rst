@@ -209,7 +209,8 @@ its fix. Figures name the run that showed them.
        samples above 5 mV, raw sigma 5.94 mV (``signoff sim
        signoff/sirten.toml trim --corner ss``, 40 samples, commit
        1f7149b). Sample 24 kept code 8 with a raw offset of -7.9 mV and
-       has not been traced.
+       has not been traced. These pass gates raised the half-select
+       excursion past its limit and were taken back (Section 4.17).
 
     Kickback still reaches the inputs through the pass gates, so a small
     preamplifier ahead of the latch, which would keep it off both paths,
@@ -317,6 +318,36 @@ its fix. Figures name the run that showed them.
     is met at all ten points (Section 4.15). The function run at tt read
     with 0 bit errors (``signoff sim signoff/sirten.toml function --corner
     tt``). All of these ran at commit 1f7149b.
+
+4.17 Wide pass gates and half-selected bitlines
+    The clean-clone CI run of commit 1a4dc3a, the first with the wide pass
+    gates of Section 4.16, the row path of Section 5.22 and the shortened
+    array of Section 6.10 together, missed half_select for the first time:
+    14.66 mV at ss, 0.55 V and 10.26 mV at ff, 0.75 V, with 7.5 to 9.4 mV
+    at the other 0.75 V points, where the same row had stayed below
+    3.9 mV. The latch's kickback on SAIN reaches the bitlines of the
+    half-selected words through the off pass gates, and the 3 um PMOS
+    carry about seven times the overlap and junction capacitance of the
+    1 um ones. The halfselect bench at ss was rerun on that commit with
+    one part taken back at a time (``signoff sim signoff/sirten.toml
+    halfselect --corner ss``, both supplies).
+
+    ====================================================  ===========  ===========
+    Netlist                                               0.55 V (mV)  0.75 V (mV)
+    ====================================================  ===========  ===========
+    CI run, every change                                  14.66        7.54
+    row path of commit 0a304ac                            1.40         7.17
+    read mux of commit 0a304ac                            4.47         3.34
+    read mux of commit b90f12d (1 um gates, new
+    calibration path)                                     7.24         3.31
+    ====================================================  ===========  ===========
+
+    The pass gates are back at 1 um by 0.13 um, and the calibration path of
+    Section 4.14 is kept. The calibrated offset at ss is then that of
+    attempt d of Section 4.13 (12.1 mV worst over 40 samples, at commit
+    b90f12d), and matching the two kickback paths without loading the
+    half-selected bitlines stays open; a preamplifier ahead of the latch
+    would keep the kickback off both.
 
 5. Simulation
 =============

@@ -290,10 +290,12 @@ reading the plan; the others came from simulation of the first cut.
        calibration trimmed out a transient that reads do not see (up to
        10 mV at ss).
      - high
-     - Every PMOS pass gate of the mux and its SREF copies is 3 um by
-       0.2 um (design notes, Section 4.16).
-     - ``trim`` at ss, 40 samples: worst 7.9 mV against 12.1 mV before,
-       still above 5 mV (open).
+     - Open. PMOS pass gates of 3 um by 0.2 um brought the worst of 40
+       samples at ss from 12.1 to 7.9 mV, but coupled the kickback into
+       half-selected bitlines (14.7 mV at ss), so they were taken back
+       (design notes, Sections 4.16 and 4.17).
+     - ``trim`` at ss, 40 samples (offset_calibrated, open) and
+       ``halfselect`` at every point (half_select).
    * - R8
      - At ss, 0.55 V the address took about 60 ns from the pins to RWLM,
        so reads of a new row fell after SAE and the function run read 4
