@@ -347,7 +347,14 @@ its fix. Figures name the run that showed them.
     attempt d of Section 4.13 (12.1 mV worst over 40 samples, at commit
     b90f12d), and matching the two kickback paths without loading the
     half-selected bitlines stays open; a preamplifier ahead of the latch
-    would keep the kickback off both.
+    would keep the kickback off both. With the 1 um gates the half-select
+    excursion was 7.24 and 3.31 mV at ss (0.55 and 0.75 V) and 2.44 and
+    4.23 mV at ff, the trim span at ss 40.1 mV at 0.55 V (mid-code trip
+    -4.5 mV) and 104 mV at 0.75 V, and read access at ss 35.43 ns
+    (``signoff sim`` of halfselect, trimspan and access at ss, and
+    halfselect at ff, on the netlist of commit fb00a4c). The span at ss,
+    0.55 V is 0.1 mV above its limit, so any further load on the trim nodes
+    must be checked against it.
 
 5. Simulation
 =============
