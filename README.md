@@ -36,38 +36,41 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 ## 2. Results
 
-The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every figure comes from the schematic, with the cell extracted from its layout (capacitance only) and tiled in the schematic array, whose estimated wire loads were removed once the array was drawn; the drawn array itself is simulated only in its own configuration. No figure comes from a model yet. A figure that misses its limit stays in `signoff/pending` with its reason.
+The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim and trimspan benches hold one latch and one read mux as schematics and no array. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. No figure comes from a model yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-Figures marked CI come from `signoff run` in a clean-clone run of `.ci/run` on commit 51fa23d, whose spec group took 2,408 s. That group ended in ERROR only because the trim span run at fs, 0.75 V was void, which was not yet in `signoff/pending` (it is now), and the run's faults group and drawn-block configurations had not finished when this table was written. The commits after it change documentation, comments, the line offset of the layout fault patch and pending reasons only. Figures marked outside CI come from `signoff sim` runs of single benches made while the blocks were built, named in the row.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 1a4dc3a, with an empty HOME. The whole run took 4,457 s of wall time and 312 CPU minutes (18,621 s user and 82 s system, 8 cores); its spec group took 2,293 s and its faults group 2,030 s. The models configuration ended in SIGNOFF FAIL, because half_select missed its limit (14.66 mV at ss, 0.55 V). Its faults group caught `cal_done_stuck` and `crossed_trim_wires`, and could not judge `rwlm_ignores_word`, because half_select failed without the fault too. Both drawn-block configurations ended in SIGNOFF PASS. The read mux's 3 um pass gates that caused the miss were taken back to 1 um in commit fb00a4c (design notes, Section 4.17), after which the half_select, trim_span and read_access figures marked "after fb00a4c" come from `signoff sim` runs of single benches. No whole CI run was made on the final commit. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 759.1 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
-| pattern | 0 bit errors | no figure; every run stopped at 3 minutes | no | CI: pattern, every corner, 0.55 and 0.75 V |
-| cal_cycles | at most 64 | no figure in CI; 11 cycles in the function run | no | CI: pattern (stopped); function, tt |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 768.6 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, 71.1 minutes); at ss the first write after calibration fails | no | CI: pattern, every corner, 0.55 and 0.75 V; design notes, Sections 5.21 to 5.25 |
+| cal_cycles | at most 64 | no figure in CI; 11 cycles in the function run at tt, ff, sf and fs, 12 at ss (outside CI) | no | CI: pattern (stopped); function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
-| read_access | at most 50 ns | 37.33 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted cell in the schematic array |
-| half_select | at most 10 mV | 3.82 mV worst (ff, 0.75 V), 0.10 to 3.82 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | 14.125 mV, 16 of 40 samples above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples |
-| offset_raw (stretch) | reported | sigma 5.13 mV (values sit on bisection steps, design notes, Section 4.13) | no | CI: trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | 46.75 mV worst (ss, 0.55 V) at nine points; fs, 0.75 V void ('timestep too small') | no | CI: trimspan, every corner, 0.55 and 0.75 V |
-| hold_margin | at least 70 mV | 171.1 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
-| write_margin | at least 40 mV | 74.7 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
+| read_access | at most 50 ns | CI: 35.84 ns; after fb00a4c: 35.43 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array; after fb00a4c: access, ss |
+| half_select | at most 10 mV | CI: 14.66 mV at ss, 0.55 V (missed); after fb00a4c: 7.24 mV at ss, 0.55 V, 3.31 mV at ss, 0.75 V, 2.44 and 4.23 mV at ff, 0.55 and 0.75 V (met; tt, sf and fs not rerun) | CI: no | CI: halfselect, every corner, 0.55 and 0.75 V; after fb00a4c: halfselect, ss and ff |
+| offset_calibrated | at most 5 mV | CI: 7.875 mV, 2 of 40 above 5 mV (3 um pass gates, taken back); with the final read mux 12.1 mV, 4 of 40 above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples; outside CI: trim, ss, commit b90f12d |
+| offset_raw (stretch) | reported | sigma 5.88 mV (CI); 4.96 mV with the final read mux (outside CI) | no limit | trim, ss, 0.55 V, 40 samples |
+| trim_span | at least 40 mV | CI (3 um pass gates): 52.5 mV worst (ss, 0.55 V), 52.5 to 207.9 mV over ten points, mid-code trip -3.9 to +6.0 mV; after fb00a4c: 40.125 mV at ss, 0.55 V (mid-code trip -4.5 mV) and 104 mV at ss, 0.75 V, other points not rerun | yes | CI: trimspan, every corner, 0.55 and 0.75 V; after fb00a4c: trimspan, ss |
+| hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
+| write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | standby_leakage | at most 400 nA | 222.5 nA | yes | CI: standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 7.76 uA | yes | CI: active, tt, 0.6 V, 27 C |
+| active_current | at most 50 uA | 9.01 uA | yes | CI: active, tt, 0.6 V, 27 C |
 | model_agreement | at most 15% | not built | no | model |
 | fail_probability (stretch) | below 1e-6 | not built | no | model |
-| area (stretch) | reported | 10,157 um2 (cell 42.6 um2) | no limit | CI: sirten_array and sirten_bitcell configurations, drawn layout |
-| logic_bench | 0 failures | 0 of 18 calibrations | yes | CI: logic (Icarus) |
+| area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten.toml, drawn array |
+| logic_bench | 0 failures | 0 | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | not built | no | flow |
 | flow_violations | 0 | not built | no | flow |
-| trim_wiring (own) | 0 | 0 pairs out of order, codes 7, 3, 6, 5 | yes | CI: offsets, tt, 0.55 V |
-| offset_calibrated_fast (own) | at most 5 mV | 19.875 mV; every search ended at code 1000 | no | CI: trim, ff and fs, 3 samples each |
-| read_current (own, drawn cell) | at least 0.5 uA | 1.12 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
-| rbl_capacitance (own, drawn array) | at most 30 fF | 32.9 fF at ss | no | sirten_array configuration, extracted array, run outside CI on this commit's merge |
+| trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
+| function_cost (own) | at most 1000 | 768.6 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| offset_calibrated_fast (own) | at most 5 mV | 20.375 mV; each search ends at the code nearest the raw offset, but the trim step at ff and fs is 15 to 53 mV | no | CI: trim, ff and fs, 3 samples each |
+| read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
+| rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
-The latch now decides at ss and calibration no longer uses a decision from a cycle whose trim code changed (design notes, Sections 4.7 to 4.13 and 5.19), but the calibrated offset still misses at ss, where inputs within about 1.5 mV get no decision before SAE ends, and at ff and fs the search never leaves its middle code, for a reason not yet traced. A pattern run still costs about 700 Newton iterations per cycle, so CI stops it. The drawn cell and array pass DRC and LVS in their own configurations, and every bench simulates the extracted cell, but the core and macro benches keep the schematic array without wire loads (`signoff/pending`, extracted-read-path).
+Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit bd8606d, before the read mux, row path and array changes of this landing).
+
+The whole macro now reads with 0 bit errors at tt, ff, sf and fs in the function run outside CI, but at ss, 0.55 V the first write after calibration still fails (2 bits wrong), because the write strobe's path from the pins to WCOL is too slow there (design notes, Section 5.22). A pattern run costs about 840 Newton iterations per cycle, so CI still stops it. The calibrated offset still misses at ss, where kickback returns through mismatched pass gates, and at ff and fs the trim step is too large for a 5 mV residual.
 
 ## 3. Use
 
@@ -100,4 +103,4 @@ The sources are laid out as in the following table.
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts of the cell, the array and their plots |
 | `scripts/` | the array netlist generator and the crossings runner (`make crossings`, outside CI) |
-| `doc/` | the design review table, the design notes and the layout plots |
+| `doc/` | the design review table, the design notes, the crossings table (`make crossings`) and the layout plots |
