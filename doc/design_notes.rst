@@ -352,7 +352,11 @@ its fix. Figures name the run that showed them.
     4.23 mV at ff, the trim span at ss 40.1 mV at 0.55 V (mid-code trip
     -4.5 mV) and 104 mV at 0.75 V, and read access at ss 35.43 ns
     (``signoff sim`` of halfselect, trimspan and access at ss, and
-    halfselect at ff, on the netlist of commit fb00a4c). The span at ss,
+    halfselect at ff, on the netlist of commit fb00a4c). The same netlist
+    gave 1.02 to 3.97 mV of half-select excursion at tt, sf and fs and a
+    trim span of 56.5 to 184.4 mV at the eight other points (``signoff
+    sim`` of halfselect at tt, sf and fs and of trimspan at tt, ff, sf
+    and fs, both supplies). The span at ss,
     0.55 V is 0.1 mV above its limit, so any further load on the trim nodes
     must be checked against it.
 

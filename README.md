@@ -47,10 +47,10 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 1a4dc3a, wi
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the function run at tt, ff, sf and fs, 12 at ss (outside CI) | no | CI: pattern (stopped); function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
 | read_access | at most 50 ns | CI: 35.84 ns; after fb00a4c: 35.43 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array; after fb00a4c: access, ss |
-| half_select | at most 10 mV | CI: 14.66 mV at ss, 0.55 V (missed); after fb00a4c: 7.24 mV at ss, 0.55 V, 3.31 mV at ss, 0.75 V, 2.44 and 4.23 mV at ff, 0.55 and 0.75 V (met; tt, sf and fs not rerun) | CI: no | CI: halfselect, every corner, 0.55 and 0.75 V; after fb00a4c: halfselect, ss and ff |
+| half_select | at most 10 mV | CI: 14.66 mV at ss, 0.55 V (missed); after fb00a4c: 7.24 mV worst (ss, 0.55 V), 1.02 to 7.24 mV over ten points | CI: no; after fb00a4c: yes | CI: halfselect, every corner, 0.55 and 0.75 V; after fb00a4c: halfselect, every corner, 0.55 and 0.75 V |
 | offset_calibrated | at most 5 mV | CI: 7.875 mV, 2 of 40 above 5 mV (3 um pass gates, taken back); with the final read mux 12.1 mV, 4 of 40 above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples; outside CI: trim, ss, commit b90f12d |
 | offset_raw (stretch) | reported | sigma 5.88 mV (CI); 4.96 mV with the final read mux (outside CI) | no limit | trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | CI (3 um pass gates): 52.5 mV worst (ss, 0.55 V), 52.5 to 207.9 mV over ten points, mid-code trip -3.9 to +6.0 mV; after fb00a4c: 40.125 mV at ss, 0.55 V (mid-code trip -4.5 mV) and 104 mV at ss, 0.75 V, other points not rerun | yes | CI: trimspan, every corner, 0.55 and 0.75 V; after fb00a4c: trimspan, ss |
+| trim_span | at least 40 mV | CI (3 um pass gates): 52.5 mV worst (ss, 0.55 V), 52.5 to 207.9 mV over ten points, mid-code trip -3.9 to +6.0 mV; after fb00a4c: 40.125 mV worst (ss, 0.55 V, mid-code trip -4.5 mV), 40.1 to 184.4 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V; after fb00a4c: trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | standby_leakage | at most 400 nA | 222.5 nA | yes | CI: standby, ff, 0.75 V, 85 C |
