@@ -223,8 +223,11 @@ def stimulus(name):
                  f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     lines.append("Rpin_clk src_clk clk 2k")
     lines.append("")
+    # Every cell is set, since a cell left to the operating point starts at
+    # its metastable point and resolves during the run, which stopped the
+    # function run at tt, 0.75 V.
     lines.append("* initial states of every cell")
-    lines += state_lines(run_state(name), ARRAY)
+    lines += state_lines(initial_state(name), ARRAY)
     lines.append("")
     lines.append("* RWLM fall of every read")
     for number, read in enumerate(expected_reads(name)):
@@ -238,16 +241,6 @@ def stimulus(name):
     lines.append(".save v(q0) v(q1) v(q2) v(q3) v(cal_done) v(clk) v(rst_n) "
                  + " ".join(f"v({CORE}.rwlm{index})" for index in saved))
     return "\n".join(lines) + "\n"
-
-
-def run_state(name):
-    """Initial states of every cell.
-
-    A cell left without one starts at its metastable point from the
-    operating point and resolves during the run, which stopped the function
-    run at tt, 0.75 V. Only q is set, so 256 values cost less than both nodes.
-    """
-    return initial_state(name)
 
 
 def storage_node(array, row, col):

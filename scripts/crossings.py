@@ -13,6 +13,7 @@ build/crossings, so that parallel runs keep apart, and every run is one
 """
 
 import concurrent.futures
+import datetime
 import re
 import subprocess
 import sys
@@ -114,8 +115,7 @@ def source():
                             capture_output=True, text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
-    date = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True,
-                          check=True).stdout.strip()
+    date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     return f"commit {commit}{' with local changes' if dirty else ''}, {date}"
 
 
