@@ -10,13 +10,12 @@ and wrong_order, the number of neighbouring latches, taken in the order of
 their planted offsets, whose codes do not rise with the offset.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import offsets  # noqa: E402
-from readcheck import HIGH_SHARE, LOW_SHARE, RunError, measures  # noqa: E402
+from readcheck import HIGH_SHARE, LOW_SHARE, RunError, measures, post  # noqa: E402
 
 TRIM_BITS = 4
 
@@ -68,16 +67,7 @@ def judge(folder, vdd):
 def main(argv):
     if len(argv) not in (1, 2):
         sys.exit(f"usage: {argv[0]} [FOLDER]")
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("offsetcheck: SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        result = judge(folder, float(vdd))
-    except RunError as error:
-        sys.exit(f"offsetcheck: {error}")
-    for key, value in result.items():
-        print(f"{key} = {value}")
+    post("offsetcheck", argv[1] if len(argv) == 2 else None, judge)
 
 
 if __name__ == "__main__":

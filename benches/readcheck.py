@@ -146,19 +146,28 @@ def judge(name, folder, vdd):
     return result
 
 
+def post(tool, folder, judge_run, form="{}"):
+    """Runs a post script's judge on its run folder (FOLDER, else SIGNOFF_DIR)
+    at the supply that signoff sets (SIGNOFF_VDD) and prints each figure as
+    'key = value'; exits with the reason when either is missing or the run
+    can't be judged."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.exit(f"{tool}: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        result = judge_run(folder, float(vdd))
+    except RunError as error:
+        sys.exit(f"{tool}: {error}")
+    for key, value in result.items():
+        print(f"{key} = " + form.format(value))
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in sequence.SEQUENCES:
         sys.exit(f"usage: {argv[0]} {{{'|'.join(sequence.SEQUENCES)}}} [FOLDER]")
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("readcheck: SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        result = judge(argv[1], folder, float(vdd))
-    except RunError as error:
-        sys.exit(f"readcheck: {error}")
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
+    post("readcheck", argv[2] if len(argv) == 3 else None,
+         lambda folder, vdd: judge(argv[1], folder, vdd), "{:.6g}")
 
 
 if __name__ == "__main__":

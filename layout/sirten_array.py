@@ -132,12 +132,7 @@ def draw(layout):
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sirten_array.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    layout.write(str(out))
+    bitcell.write(draw, "build/gds/sirten_array.gds")
 
 
 if __name__ == "__main__":

@@ -269,13 +269,19 @@ def draw(layout, name="sirten_bitcell", labels=True):
     return cell
 
 
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sirten_bitcell.gds")
+def write(draw_top, default):
+    """Draws a top cell into a new 1 nm layout and writes it to the file named
+    on the command line (default: DEFAULT)."""
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else default)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    draw_top(layout)
     layout.write(str(out))
+
+
+def main():
+    write(draw, "build/gds/sirten_bitcell.gds")
 
 
 if __name__ == "__main__":
