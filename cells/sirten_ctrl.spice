@@ -10,12 +10,12 @@
 * the storage node x is fed through one of two transmission gates.
 .subckt sirten_ctrl_latch D G GB Q QB VDD VSS
 * pin buffer
-XPB  db   D    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u   $ 2:1 over the nmos at 0.55 V
-XNB  db   D    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPB  db   D    VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ 2:1 over the nmos; sources the input gate's charge at ss
+XNB  db   D    VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 
 * input gate
-XNT1 x    G    db   VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPT1 x    GB   db   VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XNT1 x    G    db   VSS  sg13_lv_nmos w=0.4u  l=0.3u    $ 0.3 um: four times the 0.13 um current at ss, x settles in 2 ns
+XPT1 x    GB   db   VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ pulls x up as fast as XNT1 pulls it down at ss
 
 * forward and feedback inverters
 XPF  Q    x    VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ an address drives about 20 um of predecode gates
@@ -40,24 +40,30 @@ XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four mux switches and 
 XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 * Delayed clock for the latch reopen, so the latches stay shut until WCOL,
-* WEN and the word enables have returned after the falling edge. The long
-* device sits below a short switch with its gate on VDD, so the CLKB edge
-* reaches CLKD only through the short device and can't lift it above VDD.
+* WEN and the word enables have returned after the falling edge (about 5 ns
+* at ss, 1 ns at ff). The long device sits below a short switch with its gate
+* on VDD, so the CLKB edge reaches CLKD only through the short device and
+* can't lift it above VDD. The reopen comes 14 ns after the falling edge at
+* ss, 0.55 V and 5 ns at tt (design notes, Section 5.26).
 XPCD CLKD CLKB VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u
 XNCD CLKD CLKB ncd  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XNCR ncd  VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=1.5u    $ slow on purpose, about 4 gate delays
+XNCR ncd  VDD  VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u    $ slow on purpose, about two gate delays
 
-* gn = NOR(CLK, CLKD): closes the latches one gate after the rising edge
-XPG1 pg   CLK  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ two-high stack
-XPG2 gn   CLKD pg   VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNG1 gn   CLK  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XNG2 gn   CLKD VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+* CLKN, an unloaded copy of CLKB, closes the latches at the rising edge
+XPCN CLKN CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u   $ drives two gates only
+XNCN CLKN CLK  VSS  VSS  sg13_lv_nmos w=1u    l=0.3u    $ 0.3 um: the closing edge, fast at ss
+* CLKDB sharpens the slow CLKD edge
+XPDB CLKDB CLKD VDD VDD  sg13_lv_pmos w=1u    l=0.13u   $ a wider one loads CLKD and delays it more
+XNDB CLKDB CLKD VSS VSS  sg13_lv_nmos w=0.5u  l=0.13u
 
-* sharp G and GB for the 14 latches' transmission gates
-XPGB GB   gn   VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ 14 latches, both edges within a nanosecond at ss
-XNGB GB   gn   VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u
-XPGG G    GB   VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XNGG G    GB   VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u
+* GB = NAND(CLKN, CLKDB): low (latches open) from the reopen delay after the
+* falling edge until the rising edge
+XPG1 GB   CLKN  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ 14 latches' PMOS gates, shut 4 ns after CLK at ss
+XPG2 GB   CLKDB VDD  VDD  sg13_lv_pmos w=4u    l=0.13u
+XNG1 GB   CLKN  ng   VSS  sg13_lv_nmos w=2u    l=0.3u    $ two-high stack at 0.3 um for the reopen edge at ss
+XNG2 ng   CLKDB VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
+XPGG G    GB   VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ 14 latches' NMOS gates
+XNGG G    GB   VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
 
 * ----------------------------------------------------------------------------
 * Input latches
@@ -83,28 +89,28 @@ XLDN DONEI G GB DONE DONEB VDD VSS sirten_ctrl_latch
 * Strobe qualification
 * ----------------------------------------------------------------------------
 * WELB = NAND(WE, not RE, DONE): a cycle with both strobes is ignored
-XPW1 WELB WEQ  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPW2 WELB REQB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPW3 WELB DONE VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNW1 WELB WEQ  nw1  VSS  sg13_lv_nmos w=1.2u  l=0.13u   $ three-high stack
-XNW2 nw1  REQB nw2  VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XNW3 nw2  DONE VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+XPW1 WELB WEQ  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ the first write after a read reaches WEL 18 ns after reopen at ss
+XPW2 WELB REQB VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XPW3 WELB DONE VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XNW1 WELB WEQ  nw1  VSS  sg13_lv_nmos w=2u    l=0.13u   $ three-high stack
+XNW2 nw1  REQB nw2  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNW3 nw2  DONE VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XPW4 WEL  WELB VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ four NAND3 predecodes and the WEN gate
 XNW4 WEL  WELB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
-* RELB = NAND(RE, not WE, DONE)
-XPR1 RELB REQ  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPR2 RELB WEQB VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XPR3 RELB DONE VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XNR1 RELB REQ  nr1  VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XNR2 nr1  WEQB nr2  VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
+* RELB = NAND(RE, not WE, DONE), sized as WELB for the first read after a write
+XPR1 RELB REQ  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XPR2 RELB WEQB VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XPR3 RELB DONE VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XNR1 RELB REQ  nr1  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNR2 nr1  WEQB nr2  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNR3 nr2  DONE VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 XPR4 REL  RELB VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ four NAND3 predecodes
 XNR4 REL  RELB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 
 * write driver enable WEN = AND(CLK, WEL)
-XPE1 wenb CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XPE2 wenb WEL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
+XPE1 wenb CLK  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ WEN ends 6 ns after the falling edge at ss
+XPE2 wenb WEL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XNE1 wenb CLK  ne   VSS  sg13_lv_nmos w=1u    l=0.13u
 XNE2 ne   WEL  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 XPE3 WEN  wenb VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ four write drivers

@@ -23,14 +23,14 @@ XPI2 A2B  AL2  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
 XNI2 A2B  AL2  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 XPI3 A3B  AL3  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
 XNI3 A3B  AL3  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
-XPI4 S0B  WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI4 S0B  WSL0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XPI5 S1B  WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNI5 S1B  WSL1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XPI4 S0B  WSL0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ four NAND2 word decodes, settled before the edge at ss
+XNI4 S0B  WSL0 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPI5 S1B  WSL1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XNI5 S1B  WSL1 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 
 * strobe complements for the word selects
-XPI6 WELB WEL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives four NOR2 inputs
-XNI6 WELB WEL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XPI6 WELB WEL  VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ drives four NOR2 inputs
+XNI6 WELB WEL  VSS  VSS  sg13_lv_nmos w=1.2u  l=0.13u
 XPI7 RELB REL  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ drives four NOR2 inputs
 XNI7 RELB REL  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
 
@@ -122,25 +122,25 @@ XN2S3 ys3  AL2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 * ----------------------------------------------------------------------------
 * Word decode, WDB = NAND2(s1, s0)
 * ----------------------------------------------------------------------------
-XP1D0 WDB0 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2D0 WDB0 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1D0 WDB0 S1B  yd0  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2D0 yd0  S0B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP1D0 WDB0 S1B  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ three gates, word select settled 9 ns before the edge at ss
+XP2D0 WDB0 S0B  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1D0 WDB0 S1B  yd0  VSS  sg13_lv_nmos w=1u    l=0.13u
+XN2D0 yd0  S0B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1D1 WDB1 S1B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2D1 WDB1 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1D1 WDB1 S1B  yd1  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2D1 yd1  WSL0 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP1D1 WDB1 S1B  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2D1 WDB1 WSL0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1D1 WDB1 S1B  yd1  VSS  sg13_lv_nmos w=1u    l=0.13u
+XN2D1 yd1  WSL0 VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1D2 WDB2 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2D2 WDB2 S0B  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1D2 WDB2 WSL1 yd2  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2D2 yd2  S0B  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP1D2 WDB2 WSL1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2D2 WDB2 S0B  VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1D2 WDB2 WSL1 yd2  VSS  sg13_lv_nmos w=1u    l=0.13u
+XN2D2 yd2  S0B  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
-XP1D3 WDB3 WSL1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XP2D3 WDB3 WSL0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XN1D3 WDB3 WSL1 yd3  VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XN2D3 yd3  WSL0 VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XP1D3 WDB3 WSL1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XP2D3 WDB3 WSL0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
+XN1D3 WDB3 WSL1 yd3  VSS  sg13_lv_nmos w=1u    l=0.13u
+XN2D3 yd3  WSL0 VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
 
 * ----------------------------------------------------------------------------
 * Read mux select, RSEL = NOR(WDB, CAL)
@@ -172,49 +172,49 @@ XN2M3 RSEL3 CAL  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u
 * The word and strobe are combined ahead of the clock edge, so only a NAND2
 * with CLK at the top of its stack and one inverter lie in the clock path.
 * WCOL: high phase of a write. cs = NOR2(WDB, WELB) = word AND WEL
-XP1C0 pc0   WDB0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ static, off the clock path
-XP2C0 cs0   WELB pc0  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN1C0 cs0   WDB0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN2C0 cs0   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5C0 cg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6C0 cg0  cs0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5C0 cg0  CLK  c0c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6C0 c0c  cs0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7C0 WCOL0 cg0  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u   $ 32 column gates and wire
-XN7C0 WCOL0 cg0  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XP1C0 pc0   WDB0 VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u   $ static, off the clock path; the first write's word select before the edge at ss
+XP2C0 cs0   WELB pc0  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XN1C0 cs0   WDB0 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C0 cs0   WELB VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP5C0 cg0  CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u   $ cg drives 8 um of WCOL driver
+XP6C0 cg0  cs0  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN5C0 cg0  CLK  c0c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6C0 c0c  cs0  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7C0 WCOL0 cg0  VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ 32 column gates and wire, up 7 ns after CLK at ss
+XN7C0 WCOL0 cg0  VSS  VSS  sg13_lv_nmos w=2u    l=0.3u    $ 0.3 um: down 5 ns after the falling edge at ss, before the latches reopen
 
-XP1C1 pc1   WDB1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XP2C1 cs1   WELB pc1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN1C1 cs1   WDB1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN2C1 cs1   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5C1 cg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6C1 cg1  cs1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5C1 cg1  CLK  c1c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6C1 c1c  cs1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7C1 WCOL1 cg1  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN7C1 WCOL1 cg1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XP1C1 pc1   WDB1 VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XP2C1 cs1   WELB pc1  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XN1C1 cs1   WDB1 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C1 cs1   WELB VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP5C1 cg1  CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP6C1 cg1  cs1  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN5C1 cg1  CLK  c1c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6C1 c1c  cs1  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7C1 WCOL1 cg1  VDD  VDD  sg13_lv_pmos w=6u    l=0.13u
+XN7C1 WCOL1 cg1  VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
 
-XP1C2 pc2   WDB2 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XP2C2 cs2   WELB pc2  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN1C2 cs2   WDB2 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN2C2 cs2   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5C2 cg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6C2 cg2  cs2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5C2 cg2  CLK  c2c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6C2 c2c  cs2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7C2 WCOL2 cg2  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN7C2 WCOL2 cg2  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XP1C2 pc2   WDB2 VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XP2C2 cs2   WELB pc2  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XN1C2 cs2   WDB2 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C2 cs2   WELB VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP5C2 cg2  CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP6C2 cg2  cs2  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN5C2 cg2  CLK  c2c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6C2 c2c  cs2  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7C2 WCOL2 cg2  VDD  VDD  sg13_lv_pmos w=6u    l=0.13u
+XN7C2 WCOL2 cg2  VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
 
-XP1C3 pc3   WDB3 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XP2C3 cs3   WELB pc3  VDD  sg13_lv_pmos w=1.2u  l=0.13u
-XN1C3 cs3   WDB3 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XN2C3 cs3   WELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5C3 cg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6C3 cg3  cs3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5C3 cg3  CLK  c3c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6C3 c3c  cs3  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7C3 WCOL3 cg3  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u
-XN7C3 WCOL3 cg3  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u
+XP1C3 pc3   WDB3 VDD  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XP2C3 cs3   WELB pc3  VDD  sg13_lv_pmos w=2.4u  l=0.13u
+XN1C3 cs3   WDB3 VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XN2C3 cs3   WELB VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u
+XP5C3 cg3  CLK  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XP6C3 cg3  cs3  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u
+XN5C3 cg3  CLK  c3c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6C3 c3c  cs3  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7C3 WCOL3 cg3  VDD  VDD  sg13_lv_pmos w=6u    l=0.13u
+XN7C3 WCOL3 cg3  VSS  VSS  sg13_lv_nmos w=2u    l=0.3u
 
 * WSE: high phase of a read. WSE is also the word's PCH_B, so only its four
 * RBLs float. es = NOR2(WDB, RELB) = word AND REL

@@ -15,16 +15,16 @@
 * ----------------------------------------------------------------------------
 XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 32 row pass gates, up before the edge at ss
 XPW2 WWL  P1SB pw   VDD  sg13_lv_pmos w=6u    l=0.13u
-XNW1 WWL  P0WB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
-XNW2 WWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XNW1 WWL  P0WB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u    $ holds unselected rows low; 0.3 um drops a deselected row in 5 ns at ss
+XNW2 WWL  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
 
 * ----------------------------------------------------------------------------
 * Read word line, RWL = NOR2(P0RB, P1SB)
 * ----------------------------------------------------------------------------
 XPR1 pr   P0RB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 16 read gates and four RWLM gates, up before the edge at ss
 XPR2 RWL  P1SB pr   VDD  sg13_lv_pmos w=6u    l=0.13u
-XNR1 RWL  P0RB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u   $ holds unselected rows low
-XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u
+XNR1 RWL  P0RB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u    $ holds unselected rows low; 0.3 um drops a deselected row in 5 ns at ss
+XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
 
 * ----------------------------------------------------------------------------
 * Word grounds, RWLM = NAND(RWL, WSE)
