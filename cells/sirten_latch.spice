@@ -56,39 +56,41 @@ XMSP3  ctp3  trimb3 VSS  VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 * One unit on outp while CAL is high. A code step moves a unit from one
 * output to the other, so a single unit is half an LSB.
 XMSH   cth   CAL    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCTH   outp  cth    cap_cmim w=1.3u l=1.3u
+XCTH   outp  cth    cap_cmim w=1.45u l=1.45u
 
-* units of 1.3 um square, about 2.7 fF with fringe, top plate on the output
-XCTN00 outn ctn0 cap_cmim w=1.3u l=1.3u
-XCTN10 outn ctn1 cap_cmim w=1.3u l=1.3u
-XCTN11 outn ctn1 cap_cmim w=1.3u l=1.3u
-XCTN20 outn ctn2 cap_cmim w=1.3u l=1.3u
-XCTN21 outn ctn2 cap_cmim w=1.3u l=1.3u
-XCTN22 outn ctn2 cap_cmim w=1.3u l=1.3u
-XCTN23 outn ctn2 cap_cmim w=1.3u l=1.3u
-XCTN30 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN31 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN32 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN33 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN34 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN35 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN36 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTN37 outn ctn3 cap_cmim w=1.3u l=1.3u
-XCTP00 outp ctp0 cap_cmim w=1.3u l=1.3u
-XCTP10 outp ctp1 cap_cmim w=1.3u l=1.3u
-XCTP11 outp ctp1 cap_cmim w=1.3u l=1.3u
-XCTP20 outp ctp2 cap_cmim w=1.3u l=1.3u
-XCTP21 outp ctp2 cap_cmim w=1.3u l=1.3u
-XCTP22 outp ctp2 cap_cmim w=1.3u l=1.3u
-XCTP23 outp ctp2 cap_cmim w=1.3u l=1.3u
-XCTP30 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP31 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP32 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP33 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP34 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP35 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP36 outp ctp3 cap_cmim w=1.3u l=1.3u
-XCTP37 outp ctp3 cap_cmim w=1.3u l=1.3u
+* units of 1.45 um square, 3.4 fF with fringe at typical (2.7 fF at 1.3 um), top plate on the output;
+* 1.3 um units left the span at ss, 0.55 V with the kit's low capacitance
+* corner at 36.6 mV (design notes, Section 4.18)
+XCTN00 outn ctn0 cap_cmim w=1.45u l=1.45u
+XCTN10 outn ctn1 cap_cmim w=1.45u l=1.45u
+XCTN11 outn ctn1 cap_cmim w=1.45u l=1.45u
+XCTN20 outn ctn2 cap_cmim w=1.45u l=1.45u
+XCTN21 outn ctn2 cap_cmim w=1.45u l=1.45u
+XCTN22 outn ctn2 cap_cmim w=1.45u l=1.45u
+XCTN23 outn ctn2 cap_cmim w=1.45u l=1.45u
+XCTN30 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN31 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN32 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN33 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN34 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN35 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN36 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTN37 outn ctn3 cap_cmim w=1.45u l=1.45u
+XCTP00 outp ctp0 cap_cmim w=1.45u l=1.45u
+XCTP10 outp ctp1 cap_cmim w=1.45u l=1.45u
+XCTP11 outp ctp1 cap_cmim w=1.45u l=1.45u
+XCTP20 outp ctp2 cap_cmim w=1.45u l=1.45u
+XCTP21 outp ctp2 cap_cmim w=1.45u l=1.45u
+XCTP22 outp ctp2 cap_cmim w=1.45u l=1.45u
+XCTP23 outp ctp2 cap_cmim w=1.45u l=1.45u
+XCTP30 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP31 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP32 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP33 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP34 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP35 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP36 outp ctp3 cap_cmim w=1.45u l=1.45u
+XCTP37 outp ctp3 cap_cmim w=1.45u l=1.45u
 
 * ----------------------------------------------------------------------------
 * SR latch and output buffer

@@ -360,6 +360,22 @@ its fix. Figures name the run that showed them.
     0.55 V is 0.1 mV above its limit, so any further load on the trim nodes
     must be checked against it.
 
+4.18 Trim span at the low capacitance corner
+    The crossings run after the low-phase fix of Section 5.26 (``make
+    crossings``, doc/crossings.rst as first written at commit 6b238aa)
+    missed trim_span at ss, 0.55 V, 0 C with the kit's best-case resistor
+    and capacitor corner: 36.6 mV, where the same bench gave 40.25 mV with
+    the worst-case corner that ss carries (``signoff sim`` of trimspan at
+    ss). The trim units are MIM capacitors, whose value that corner lowers,
+    while the latch's own output capacitance is MOS and does not move
+    with it. The units are now 1.45 um square, 3.4 fF at typical against
+    2.7 fF (a 1 V per ns ramp into one unit, ngspice, outside CI). The
+    span at ss is then 45.25 mV at 0.55 V (mid-code trip -4.9 mV) and
+    114.1 mV at 0.75 V, at ff 125.4 and 201.8 mV, and at the crossing
+    41.4 mV (``signoff sim`` of trimspan at ss, at ff and at the crossing's
+    own configuration). A larger unit adds to the latch's output load and
+    to the trim step, which half an LSB of residual offset follows.
+
 5. Simulation
 =============
 
@@ -949,6 +965,44 @@ its fix. Figures name the run that showed them.
     0.24 V. No run has been made with a faster WCOL, because this
     session's run counts were used up.
 
+    Attempt 2 is attempt 1 without the raised ``itl4`` (gear, a 2 ns
+    maximum step and ``set xtrtol=7``), on the faster low phase of Section
+    5.26, where WCOL falls before the latches reopen. The 22-cycle copy
+    (ngspice on the cut copy of the deck, outside CI) read 0 bits
+    wrong at all three points.
+
+    ==========  ==========  ===========  ==========  ==========  =========
+    Point       Iterations  Time points  Per cycle   Bit errors  Wall, s
+    ==========  ==========  ===========  ==========  ==========  =========
+    tt, 0.55 V  8,223       2,071        373.8       0           301
+    ss, 0.55 V  7,379       1,676        335.4       0           258
+    ff, 0.75 V  10,122      2,523        460.1       0           338
+    ==========  ==========  ===========  ==========  ==========  =========
+
+    Whole pattern runs with the same settings (``signoff sim`` on a copy of
+    the configuration with the pattern bench's limit raised to 80 minutes,
+    the deck with ``set xtrtol=7``, five to eight runs on the machine): at
+    ss, 0.55 V the run read 0 of 260 bits wrong with calibration in 11
+    cycles at 383.5 iterations per cycle (63,658 iterations over 12,803
+    points) in 34 minutes, the first whole pattern run at ss to read
+    every word right. At tt, 0.55 V it stopped with 'timestep too small'
+    at 8.71098 us, 11 ns after a falling edge, after 71,600 iterations over
+    8,183 points (827 per cycle so far, 8.75 per point against 4 on the
+    copy). At ff, 0.75 V it stopped at 1.85598 us, 4 ns after WCOL1 rose
+    for the second write while its cells were flipping and 1 ns after the
+    late pins of the access after it began to change, after 19,018
+    iterations over 2,132 points. Attempt 2 is not kept.
+
+    Attempt 3 is attempt 2 with ``method=trap``, which saved a quarter at
+    ff on the 22-cycle copy: 347.5 iterations per cycle at tt, 315.3 at
+    ss and 353.0 at ff, 0 bits wrong at each (7,645, 6,936 and 7,766
+    iterations). The whole run at tt, 0.55 V stopped with 'timestep too
+    small' at 0.961555 us, during calibration, after 9,782 iterations over
+    780 points. Attempt 3 is not kept, and the pattern deck keeps its own
+    settings. After three attempts the pattern run's cost stays above the
+    budget, and its rows stay in ``signoff/pending`` with the whole runs
+    of Section 5.25 as their figures.
+
 5.25 Whole pattern runs outside CI
     Since no attempt held, the pattern deck keeps its own settings (gear,
     ``trtol`` 1, a 2 ns maximum step). It now also writes the word lines,
@@ -976,6 +1030,65 @@ its fix. Figures name the run that showed them.
     over 35,706 time points. At 842.6 iterations per cycle and 21 ms each a
     pattern run costs about 49 minutes alone, so the fifteen points of the
     row would cost CI about 12 CPU hours with these settings.
+
+5.26 Low phase too long at ss
+    The first write after reads still failed at ss (Section 5.22). A
+    22-cycle copy of the pattern deck (calibration, two writes to row 0 and
+    their reads) at ss, 0.55 V on the extracted array read 4 bits wrong
+    (ngspice on the deck, outside CI, 575 iterations per cycle). Its waves
+    put WEL 2 ns after the rising edge of that write, WCOL 40 ns after it,
+    so the cells had 10 ns of the high phase, and WCOL fell again 28 ns
+    after the falling edge, after the input latches had reopened (R9).
+
+    A scratch bench of the periphery alone (``sirten_ctrl``,
+    ``sirten_predec`` and 16 row slices, 140 fF on each WCOL, 60 fF on each
+    WWL, 40 fF on each RWL; a read, two writes to row 0, a late address
+    change 5 ns after a rising edge and a write to row 1), which runs in
+    under a second, gave the times below, from the clock edge named, at
+    ss, 0.55 V, 0 C.
+
+    ==============================================  ======  =====
+    Event                                           Before  After
+    ==============================================  ======  =====
+    latches reopen (G), after the falling edge      20.5    14.4
+    address latch output after G                    18      7
+    WEL of the first write, after the falling edge  48.6    32.4
+    WCOL of that write, after the rising edge       20.1    6.9
+    WCOL falls, after the falling edge              19.4    5.3
+    WEN falls, after the falling edge               8.9     5.8
+    latches shut (G), after the rising edge         11.2    4.3
+    old row's WWL falls, after the falling edge     66.9    38.2
+    ==============================================  ======  =====
+
+    Before, the old row's WWL fell 17 ns after the next rising edge, 7 ns
+    after that write's WCOL had risen, so the write also reached the old
+    row.
+    Causes: the reopen ran through a NOR2 whose two-high PMOS stack took
+    6 ns after the slow edge of the delayed clock and two inverters after
+    it; the latch's 0.3 um by 0.13 um input gate moved its storage node at
+    35 mV per ns; the strobe and word select gates had 0.6 to 1.2 um
+    devices; WCOL was pulled down by 1 um of 0.13 um NMOS against 32 column
+    gates; the row pull-downs were 0.8 um at 0.13 um.
+
+    Fix, in ``sirten_ctrl``: the latches open on GB = NAND(CLKN, CLKDB),
+    with CLKN an unloaded inverter of CLK and CLKDB an inverter that
+    sharpens the delayed clock, so the opening edge is an NMOS stack of
+    0.3 um and the closing edge one PMOS; the delay device is 0.5 um long
+    in place of 1.5 um; the latch input gate is 0.4 um by 0.3 um NMOS and
+    1.2 um PMOS, with a pin buffer twice as wide; the WELB and RELB NAND3s
+    are 2 um and the WEN NAND2's PMOS 1.2 um. In ``sirten_predec``: WCOL's
+    pull-down is 2 um by 0.3 um and its pull-up 6 um, the word select
+    NOR2, its NAND2 with CLK, the strobe inverter and the word decode are
+    twice as wide. In ``sirten_rowdrv``: the WWL and RWL pull-downs are
+    1.2 um by 0.3 um. At tt, 0.55 V the reopen moved from 6.2 ns to 4.7 ns
+    after the falling edge and WCOL now falls at 2.4 ns, before it, where
+    both came at 6.1 to 6.2 ns; at ff, 0.75 V both stay near 1 ns, as before, and
+    WCOL is at 0 V when the next row's WWL starts to rise. The late address
+    change 5 ns after the rising edge did not pass the latch at any of the
+    seven points run (tt, ss, sf and fs at 0.55 V; ss, ff and fs at
+    0.75 V).
+    The 22-cycle copy then read 0 bits wrong at ss and tt, 0.55 V and ff,
+    0.75 V, calibrating in 11 cycles at each.
 
 6. Layout
 =========

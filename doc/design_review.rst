@@ -159,17 +159,21 @@ in the following table.
      - medium
      - Reads alternate between checkerboard values, and every third
        access changes its pins 5 ns after the rising edge.
-     - ``tests/test_sequence.py``; the ``pattern`` bench at every corner
-       once its run fits CI (open).
+     - ``tests/test_sequence.py``; whole ``pattern`` runs outside CI at
+       tt and ss, 0.55 V and ff, 0.75 V (design notes, Section 5.25); in CI
+       once its run fits (open).
    * - DR15
      - A pattern run costs about 725 iterations per cycle, 41 minutes, so
        CI cannot hold all 15 runs.
      - high
-     - Not met. The input latches and initial conditions were changed
-       (DR16, DR17). A whole pattern run at tt with the benches' own
-       settings read 0 of 260 bits wrong at 842.6 iterations per cycle,
-       about 49 minutes alone; gear with ``xtrtol=7`` and ``itl4=500``
-       held on a 22-cycle copy and stopped every whole run.
+     - Not met after three recorded attempts. The input latches and
+       initial conditions were changed (DR16, DR17). A whole pattern run at
+       tt with the benches' own settings read 0 of 260 bits wrong at 842.6
+       iterations per cycle, about 49 minutes alone. Gear with
+       ``xtrtol=7`` held on a 22-cycle copy at 335 to 460 iterations per
+       cycle and ran the whole pattern at ss (0 of 260 bits wrong, 383.5
+       per cycle), but stopped the whole runs at tt and ff, with
+       ``itl4=500`` too; trap with it stopped at tt during calibration.
      - Design notes, Sections 5.17, 5.24 and 5.25; ``pattern`` stays in
        ``signoff/pending``.
    * - DR16
@@ -190,9 +194,11 @@ in the following table.
        gear with ``xtrtol=7`` stopped a whole pattern run at 4.9155 us, so
        the benches keep their settings.
      - Design notes, Sections 5.17 and 5.24 (three of the fifteen points
-       run on a 22-cycle copy); the whole runs stopped while a write's
-       column select was still falling as the input latches reopened,
-       which is open.
+       run on a 22-cycle copy). The whole runs of attempt 1 stopped while a
+       write's column select was still falling as the input latches
+       reopened; with WCOL down before the reopen (R9) the whole runs of
+       attempt 2 still stopped at tt and ff, at other instants, so the
+       cause of these stops is open.
    * - DR18
      - The sense latch is still the first cut at ss, and every word reads
        1111 there.
@@ -302,15 +308,21 @@ reading the plan; the others came from simulation of the first cut.
        bits wrong.
      - high
      - The row path was widened with no device added (design notes,
-       Section 5.22). The first write after calibration still fails at ss
-       (2 bits wrong), which is open.
-     - ``function`` at ss outside CI; ``pattern`` at ss (stopped in CI).
+       Section 5.22). The first write after reads still failed at ss, since
+       its strobe reached WEL 49 ns after the falling edge; the latch reopen,
+       the latch input gates, the strobe gates and the word selects were
+       then sped up (Section 5.26), and the function run at ss read 0 bits
+       wrong.
+     - ``signoff sim`` function at ss (0 bits wrong, 11 calibration cycles,
+       not a CI row); ``pattern`` at every point.
    * - R9
      - A write's column select fell over 9 ns at tt while the input
        latches reopened, a race with the next word line at ff and the
        place where the cheaper solver settings stopped.
      - medium
-     - Not yet mended; a WCOL driver that finishes within the reopen
-       delay is the next step.
-     - Design notes, Section 5.24; ``pattern`` at every point (stopped in
-       CI).
+     - WCOL is pulled down by 2 um of 0.3 um NMOS and falls 5.3 ns after
+       the falling edge at ss, 2.4 ns at tt, before the latches reopen
+       (14.4 and 4.7 ns); at ff, 0.75 V WCOL is at 0 V when the next row's
+       word line starts to rise (design notes, Section 5.26).
+     - The periphery scratch runs of Section 5.26; ``function`` at tt (CI)
+       and ``pattern`` at every point.
