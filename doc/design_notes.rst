@@ -1018,6 +1018,12 @@ its fix. Figures name the run that showed them.
     ff, 0.75 V  attempt 1   stopped, 3.3562 us   --     1,390      11.6       693
     ss, 0.55 V  attempt 1   stopped, 16.2927 us  12     853        34.4       2,065
     tt, 0.55 V  deck's own  0 of 260 bits wrong  11     842.6      71.1       4,270
+    tt, 0.55 V  attempt 2   stopped, 8.71098 us  --     827        --         --
+    ff, 0.75 V  attempt 2   stopped, 1.85598 us  --     --         --         --
+    ss, 0.55 V  attempt 2   0 of 260 bits wrong  11     383.5      34         --
+    tt, 0.55 V  attempt 3   stopped, 0.96156 us  --     --         --         --
+    ss, 0.55 V  deck's own  0 of 260 bits wrong  11     758.0      70         --
+    ff, 0.75 V  deck's own  0 of 260 bits wrong  11     849.0      77         --
     ==========  ==========  ===================  =====  =========  =========  ======
 
     Per-cycle figures of stopped runs are up to the stop. The run at ss
@@ -1030,6 +1036,13 @@ its fix. Figures name the run that showed them.
     over 35,706 time points. At 842.6 iterations per cycle and 21 ms each a
     pattern run costs about 49 minutes alone, so the fifteen points of the
     row would cost CI about 12 CPU hours with these settings.
+
+    The rows of attempts 2 and 3 and the two last rows ran after the
+    low-phase fix of Section 5.26 (commit 6b238aa), five to nine runs on the
+    machine; their CPU time was not recorded. The run at ss with the deck's
+    own settings is the first whole pattern run at ss to read every word
+    right with the settings CI uses, and the run at ff the first whole
+    pattern run at ff.
 
 5.26 Low phase too long at ss
     The first write after reads still failed at ss (Section 5.22). A
@@ -1088,7 +1101,12 @@ its fix. Figures name the run that showed them.
     seven points run (tt, ss, sf and fs at 0.55 V; ss, ff and fs at
     0.75 V).
     The 22-cycle copy then read 0 bits wrong at ss and tt, 0.55 V and ff,
-    0.75 V, calibrating in 11 cycles at each.
+    0.75 V, calibrating in 11 cycles at each. The function run read 0 bits wrong
+    at ss, 0.55 V (11 calibration cycles, 693.7 iterations per cycle) and
+    at tt, 0.55 V (11 cycles, 756.9 per cycle), read access at ss was
+    37.33 ns and the half-select excursion at ss 0.11 and 3.41 mV at 0.55
+    and 0.75 V (``signoff sim`` of function at ss and at tt, and of access
+    and halfselect at ss, commit 6b238aa).
 
 6. Layout
 =========

@@ -160,8 +160,8 @@ in the following table.
      - Reads alternate between checkerboard values, and every third
        access changes its pins 5 ns after the rising edge.
      - ``tests/test_sequence.py``; whole ``pattern`` runs outside CI at
-       tt and ss, 0.55 V and ff, 0.75 V (design notes, Section 5.25); in CI
-       once its run fits (open).
+       tt and ss, 0.55 V and ff, 0.75 V, 0 of 260 bits wrong at each
+       (design notes, Section 5.25); in CI once its run fits (open).
    * - DR15
      - A pattern run costs about 725 iterations per cycle, 41 minutes, so
        CI cannot hold all 15 runs.

@@ -43,8 +43,8 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 1a4dc3a, wi
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
 | function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 768.6 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
-| pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, 71.1 minutes); at ss the first write after calibration fails | no | CI: pattern, every corner, 0.55 and 0.75 V; design notes, Sections 5.21 to 5.25 |
-| cal_cycles | at most 64 | no figure in CI; 11 cycles in the function run at tt, ff, sf and fs, 12 at ss (outside CI) | no | CI: pattern (stopped); function |
+| pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
+| cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
 | read_access | at most 50 ns | CI: 35.84 ns; after fb00a4c: 35.43 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array; after fb00a4c: access, ss |
 | half_select | at most 10 mV | CI: 14.66 mV at ss, 0.55 V (missed); after fb00a4c: 7.24 mV worst (ss, 0.55 V), 1.02 to 7.24 mV over ten points | CI: no; after fb00a4c: yes | CI: halfselect, every corner, 0.55 and 0.75 V; after fb00a4c: halfselect, every corner, 0.55 and 0.75 V |
@@ -68,9 +68,9 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 1a4dc3a, wi
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
-Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit bd8606d, before the read mux, row path and array changes of this landing).
+Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit f9b5955); the run before it, on commit 6b238aa, missed trim_span at ss with the low capacitance corner (36.6 mV), which the wider trim units of design notes Section 4.18 mended.
 
-The whole macro now reads with 0 bit errors at tt, ff, sf and fs in the function run outside CI, but at ss, 0.55 V the first write after calibration still fails (2 bits wrong), because the write strobe's path from the pins to WCOL is too slow there (design notes, Section 5.22). A pattern run costs about 840 Newton iterations per cycle, so CI still stops it. The calibrated offset still misses at ss, where kickback returns through mismatched pass gates, and at ff and fs the trim step is too large for a 5 mV residual.
+The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 840 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss, where kickback returns through mismatched pass gates, and at ff and fs the trim step is too large for a 5 mV residual.
 
 ## 3. Use
 
