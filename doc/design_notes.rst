@@ -374,7 +374,13 @@ its fix. Figures name the run that showed them.
     114.1 mV at 0.75 V, at ff 125.4 and 201.8 mV, and at the crossing
     41.4 mV (``signoff sim`` of trimspan at ss, at ff and at the crossing's
     own configuration). A larger unit adds to the latch's output load and
-    to the trim step, which half an LSB of residual offset follows.
+    to the trim step, which half an LSB of residual offset follows. The
+    clean-clone CI run of commit 9403235 then gave a calibrated offset at
+    ss, 0.55 V of 7.875 mV worst over 40 samples (2 above 5 mV, raw sigma
+    5.56 mV), against 12.1 mV with the 1.3 um units (Section 4.17), and
+    13.375 mV worst at ff and 4.125 mV at fs over three samples each; read
+    access at ss was 38.76 ns and the half-select excursion at most
+    4.35 mV.
 
 5. Simulation
 =============

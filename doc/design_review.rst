@@ -132,8 +132,9 @@ in the following table.
        (logic_bench; the old controller fails with 36 failures). The
        function run no longer reads 1111 at ff (design notes, Section
        5.21). The project's row ``offset_calibrated_fast`` (trim at ff and
-       fs, 3 samples) stays open at 20.6 mV, since the trim step there is
-       15 to 53 mV and a correct search leaves up to half of it (design
+       fs, 3 samples) stays open at 13.4 mV at ff in the CI run of commit
+       9403235 (fs met it in all three samples), since the trim step at ff
+       is tens of mV and a correct search leaves up to half of it (design
        notes, Section 4.14).
    * - DR12
      - Minimum-length NMOS at ss, 0 C give a quarter of the current of
@@ -142,7 +143,8 @@ in the following table.
      - Every regenerating or switching NMOS of the latch at 0.3 um, its
        PMOS at 0.2 um about five times as wide.
      - read_access and trim_span in CI; offset_calibrated at ss (open,
-       7.9 mV over 40 samples, design notes, Section 4.13).
+       7.875 mV over 40 samples in the CI run of commit 9403235, design
+       notes, Sections 4.13 and 4.18).
    * - DR13
      - Every bench ran its transient twice, on the slow solver at a tight
        ``reltol``.
@@ -299,7 +301,9 @@ reading the plan; the others came from simulation of the first cut.
      - Open. PMOS pass gates of 3 um by 0.2 um brought the worst of 40
        samples at ss from 12.1 to 7.9 mV, but coupled the kickback into
        half-selected bitlines (14.7 mV at ss), so they were taken back
-       (design notes, Sections 4.16 and 4.17).
+       (design notes, Sections 4.16 and 4.17). With 1 um gates and the
+       wider trim units of Section 4.18 the CI run of commit 9403235 gave
+       7.875 mV (2 of 40 samples above 5 mV).
      - ``trim`` at ss, 40 samples (offset_calibrated, open) and
        ``halfselect`` at every point (half_select).
    * - R8

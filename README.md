@@ -38,39 +38,39 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim and trimspan benches hold one latch and one read mux as schematics and no array. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. No figure comes from a model yet. A figure that misses its limit stays in `signoff/pending` with its reason.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit 1a4dc3a, with an empty HOME. The whole run took 4,457 s of wall time and 312 CPU minutes (18,621 s user and 82 s system, 8 cores); its spec group took 2,293 s and its faults group 2,030 s. The models configuration ended in SIGNOFF FAIL, because half_select missed its limit (14.66 mV at ss, 0.55 V). Its faults group caught `cal_done_stuck` and `crossed_trim_wires`, and could not judge `rwlm_ignores_word`, because half_select failed without the fault too. Both drawn-block configurations ended in SIGNOFF PASS. The read mux's 3 um pass gates that caused the miss were taken back to 1 um in commit fb00a4c (design notes, Section 4.17), after which the half_select, trim_span and read_access figures marked "after fb00a4c" come from `signoff sim` runs of single benches. No whole CI run was made on the final commit. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 9403235, with an empty HOME. The whole run took 4,412 s of wall time and 322.6 CPU minutes (19,277 s user and 81 s system, 8 cores); its spec group took 2,371 s and its faults group 1,908 s (their CPU time was not recorded apart). The models configuration ended in SIGNOFF OPEN: every row that failed is on the pending list. Its faults group caught `cal_done_stuck`, `crossed_trim_wires` and `rwlm_ignores_word`. Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The commit after it changes this table, the pending list's reasons and the notes only. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 768.6 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 761.8 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V | yes | CI: function, tt, 0.55 V; outside CI: function, ss |
 | pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
-| read_access | at most 50 ns | CI: 35.84 ns; after fb00a4c: 35.43 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array; after fb00a4c: access, ss |
-| half_select | at most 10 mV | CI: 14.66 mV at ss, 0.55 V (missed); after fb00a4c: 7.24 mV worst (ss, 0.55 V), 1.02 to 7.24 mV over ten points | CI: no; after fb00a4c: yes | CI: halfselect, every corner, 0.55 and 0.75 V; after fb00a4c: halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | CI: 7.875 mV, 2 of 40 above 5 mV (3 um pass gates, taken back); with the final read mux 12.1 mV, 4 of 40 above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples; outside CI: trim, ss, commit b90f12d |
-| offset_raw (stretch) | reported | sigma 5.88 mV (CI); 4.96 mV with the final read mux (outside CI) | no limit | trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | CI (3 um pass gates): 52.5 mV worst (ss, 0.55 V), 52.5 to 207.9 mV over ten points, mid-code trip -3.9 to +6.0 mV; after fb00a4c: 40.125 mV worst (ss, 0.55 V, mid-code trip -4.5 mV), 40.1 to 184.4 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V; after fb00a4c: trimspan, every corner, 0.55 and 0.75 V |
+| read_access | at most 50 ns | 38.76 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
+| half_select | at most 10 mV | 4.35 mV worst (tt, 0.75 V), 0.83 to 4.35 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
+| offset_calibrated | at most 5 mV | 7.875 mV, 2 of 40 samples above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples |
+| offset_raw (stretch) | reported | sigma 5.56 mV | no limit | CI: trim, ss, 0.55 V, 40 samples |
+| trim_span | at least 40 mV | 45.25 mV worst (ss, 0.55 V), 45.25 to 201.75 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
-| standby_leakage | at most 400 nA | 222.5 nA | yes | CI: standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 9.01 uA | yes | CI: active, tt, 0.6 V, 27 C |
+| standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C |
+| active_current | at most 50 uA | 9.21 uA | yes | CI: active, tt, 0.6 V, 27 C |
 | model_agreement | at most 15% | not built | no | model |
 | fail_probability (stretch) | below 1e-6 | not built | no | model |
-| area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten.toml, drawn array |
+| area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten_array configuration, drawn array |
 | logic_bench | 0 failures | 0 | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | not built | no | flow |
 | flow_violations | 0 | not built | no | flow |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
-| function_cost (own) | at most 1000 | 768.6 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
-| offset_calibrated_fast (own) | at most 5 mV | 20.375 mV; each search ends at the code nearest the raw offset, but the trim step at ff and fs is 15 to 53 mV | no | CI: trim, ff and fs, 3 samples each |
+| function_cost (own) | at most 1000 | 761.8 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| offset_calibrated_fast (own) | at most 5 mV | 13.375 mV (ff, sample 2); ff 2.6, 13.4 and 11.4 mV, fs 4.1, 1.1 and 0.6 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
 Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit f9b5955); the run before it, on commit 6b238aa, missed trim_span at ss with the low capacitance corner (36.6 mV), which the wider trim units of design notes Section 4.18 mended.
 
-The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 840 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss, where kickback returns through mismatched pass gates, and at ff and fs the trim step is too large for a 5 mV residual.
+The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 840 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV in CI, with the wider trim units), where kickback returns through mismatched pass gates, and at ff the trim step is too large for a 5 mV residual; fs met it in all three samples.
 
 ## 3. Use
 
