@@ -58,9 +58,9 @@ XMSP3  ctp3  trimb3 VSS  VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 XMSH   cth   CAL    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCTH   outp  cth    cap_cmim w=1.45u l=1.45u
 
-* units of 1.45 um square, 3.4 fF with fringe at typical (2.7 fF at 1.3 um), top plate on the output;
-* 1.3 um units left the span at ss, 0.55 V with the kit's low capacitance
-* corner at 36.6 mV (design notes, Section 4.18)
+* units of 1.45 um square, 3.4 fF with fringe at typical (2.7 fF at 1.3 um),
+* top plate on the output; 1.3 um units left the span at ss, 0.55 V with the
+* kit's low capacitance corner at 36.6 mV (design notes, Section 4.18)
 XCTN00 outn ctn0 cap_cmim w=1.45u l=1.45u
 XCTN10 outn ctn1 cap_cmim w=1.45u l=1.45u
 XCTN11 outn ctn1 cap_cmim w=1.45u l=1.45u

@@ -70,7 +70,7 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 9403235, wi
 
 Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit f9b5955); the run before it, on commit 6b238aa, missed trim_span at ss with the low capacitance corner (36.6 mV), which the wider trim units of design notes Section 4.18 mended.
 
-The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 840 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV in CI, with the wider trim units), where kickback returns through mismatched pass gates, and at ff the trim step is too large for a 5 mV residual; fs met it in all three samples.
+The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 760 to 850 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV in CI, with the wider trim units), where kickback returns through mismatched pass gates, and at ff the trim step is too large for a 5 mV residual; fs met it in all three samples.
 
 ## 3. Use
 
