@@ -60,8 +60,8 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 9403235, wi
 | area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten_array configuration, drawn array |
 | logic_bench | 0 failures | 0 | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
-| flow_slack | at least 0 ns | not built | no | flow |
-| flow_violations | 0 | not built | no | flow |
+| flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | outside CI: `signoff sim` of flow, routed controller |
+| flow_violations | 0 | 0 | yes | outside CI: `signoff sim` of flow, detailed router's DRC report |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
 | function_cost (own) | at most 1000 | 761.8 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
 | offset_calibrated_fast (own) | at most 5 mV | 13.375 mV (ff, sample 2); ff 2.6, 13.4 and 11.4 mV, fs 4.1, 1.1 and 0.6 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
@@ -72,9 +72,11 @@ Each block's shortest bench was also run at seven corner crossings (slow and hot
 
 The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 760 to 850 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV in CI, with the wider trim units), where kickback returns through mismatched pass gates, and at ff the trim step is too large for a 5 mV residual; fs met it in all three samples.
 
+The controller is synthesised, placed and routed by the kit's stock OpenROAD flow (ORFS) at a 100 ns clock, and its routed design is then timed with one library corner loaded at a time and 5% derates. The stock standard-cell libraries are characterised at their own supplies only (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C, typical at 1.2 V), never at the macro's 0.55 to 0.75 V, so the flow's slack, area and power hold at those supplies and say nothing of the controller's speed at 0.55 V. The routed controller holds 2,117 um2 of cells in a 70 um by 70 um core. Its power at the slow corner (1.08 V, 125 C, 10 MHz) is 14.15 uW with OpenSTA's default activity of 0.1 transitions per clock period on each input; `make flow` writes these figures to `build/flow/sirten_cal_figures.txt`.
+
 ## 3. Use
 
-The project needs the sign-off command `signoff`, installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+The project needs the sign-off command `signoff`, installed on the design machines, together with ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the OpenROAD flow (ORFS, with OpenROAD and Yosys) under `$FLOW_HOME`. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 
 The main job, the function bench of the whole macro at the typical corner, runs on a fresh machine with:
 
@@ -102,5 +104,6 @@ The sources are laid out as in the following table.
 | `signoff/` | the models configuration with the locked limits, one analog configuration for each drawn block, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts of the cell, the array and their plots |
-| `scripts/` | the array netlist generator and the crossings runner (`make crossings`, outside CI) |
+| `flow/` | the ORFS configuration, constraints, track and global routing settings of the controller (`make flow`) |
+| `scripts/` | the array netlist generator, the crossings runner (`make crossings`, outside CI) and the flow's report reader |
 | `doc/` | the design review table, the design notes, the crossings table (`make crossings`) and the layout plots |
