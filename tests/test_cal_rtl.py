@@ -12,8 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("calibrations", "failures", "unknown_outputs")
 
-# Trip codes 0 to 16, then a search restarted by reset
-CALIBRATIONS = 18
+# Trip codes 0 to 16, a search restarted by reset, 40 runs of offset
+# latches and 32 of latches at their trip points
+CALIBRATIONS = 90
 
 
 def read_figures(log):
