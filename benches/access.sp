@@ -83,6 +83,11 @@ let margins[2] = sain_at2 - sref_at2
 let margins[3] = sain_at3 - sref_at3
 let hold_differential_mv = 1e3*vecmin(margins)
 print read_access_ns hold_differential_mv
+
+* waveforms of bit 0 for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata access_waves.txt v(xdut.rwlm63) v(xdut.rwlm62) v(xdut.sain0) v(xdut.sref0) v(xdut.sae) v(q0)
 quit
 .endc
 .end

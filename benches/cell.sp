@@ -52,12 +52,16 @@ vkqb  kqb    0     dc 0
 set num_threads=1
 save v(xc.q) v(xc.qb) v(wbl) v(wblb)
 
-* hold butterfly
+* hold butterfly, each sweep written for the datasheet plot
+set wr_singlescale
+set wr_vecnames
 dc vkq -1 1 0.004
+wrdata hold_q_forced.txt v(xc.q) v(xc.qb)
 let sum_q = v(xc.q) + v(xc.qb)
 alter rfq  = 1e15
 alter rfqb = 1e-3
 dc vkqb -1 1 0.004
+wrdata hold_qb_forced.txt v(xc.q) v(xc.qb)
 let sum_qb = v(xc.q) + v(xc.qb)
 let gap = dc1.sum_q - sum_qb
 let lobe_one = vecmax(gap) / 2

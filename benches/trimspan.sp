@@ -157,6 +157,16 @@ echo "span_mv = $&span_mv"
 echo "mid_trip_mv = $&mid_trip_mv"
 echo "upper_mv = $&upper_mv"
 echo "lower_mv = $&lower_mv"
+
+* trip point of each code, for the transfer plot
+let trip_code0_mv = 1000 * trips[0]
+let trip_code7_mv = 1000 * trips[1]
+let trip_code8_mv = 1000 * trips[2]
+let trip_code15_mv = 1000 * trips[3]
+echo "trip_code0_mv = $&trip_code0_mv"
+echo "trip_code7_mv = $&trip_code7_mv"
+echo "trip_code8_mv = $&trip_code8_mv"
+echo "trip_code15_mv = $&trip_code15_mv"
 quit
 .endc
 
