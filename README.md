@@ -102,5 +102,5 @@ The sources are laid out as in the following table.
 | `signoff/` | the models configuration with the locked limits, one analog configuration for each drawn block, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts of the cell, the array and their plots |
-| `scripts/` | the array netlist generator and the crossings runner (`make crossings`, outside CI) |
-| `doc/` | the design review table, the design notes, the crossings table (`make crossings`) and the layout plots |
+| `scripts/` | the array netlist generator, the crossings runner (`make crossings`) and the datasheet plots (`plots.py`), both outside CI |
+| `doc/` | the design review table, the design notes, the crossings table (`make crossings`), the layout plots and the datasheet plots made by `scripts/plots.py` |
