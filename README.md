@@ -105,5 +105,5 @@ The sources are laid out as in the following table.
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts of the cell, the array and their plots |
 | `flow/` | the ORFS configuration, constraints, track and global routing settings of the controller (`make flow`) |
-| `scripts/` | the array netlist generator, the crossings runner (`make crossings`, outside CI) and the flow's report reader |
-| `doc/` | the design review table, the design notes, the crossings table (`make crossings`) and the layout plots |
+| `scripts/` | the array netlist generator, the flow's report reader, and the crossings runner (`make crossings`) and datasheet plots (`plots.py`), both outside CI |
+| `doc/` | the datasheet, the design review table, the design notes, the crossings table (`make crossings`), the layout plots and the datasheet plots made by `scripts/plots.py` |
