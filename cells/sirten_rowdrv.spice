@@ -33,7 +33,7 @@ XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
 * WSE switches at the top of the stack, above the static RWL device.
 XPM0 RWLM0 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPM1 RWLM0 WSE0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNM0 RWLM0 WSE0 nm0  VSS  sg13_lv_nmos w=2u    l=0.13u  $ under 10 mV at four read currents
+XNM0 RWLM0 WSE0 nm0  VSS  sg13_lv_nmos w=2u    l=0.13u  $ RWLM rises about 37 mV under four read currents at ss
 XNM1 nm0   RWL  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 XPM2 RWLM1 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
