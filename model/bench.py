@@ -48,13 +48,15 @@ WORD_ONES = 4
 # Decks
 # ============================================================================
 
-def includes(*paths):
-    return [f'.include "{path}"' for path in paths]
-
-
 def body(name):
     """A bench deck without its title line."""
     return (BENCHES / name).read_text().split("\n")[1:]
+
+
+def simulate(folder, name, title, includes, lines):
+    """Runs a deck of the given title, includes and lines, and returns its log."""
+    deck = {"name": f"{name}.sp", "body": "\n".join([title, *lines]), "includes": includes}
+    return spice.run(deck, folder)[0]
 
 
 def cell_blocks():
@@ -106,7 +108,7 @@ def print_lines(names, per_line=10):
 # Block runs
 # ============================================================================
 
-def cells(header, netlist, folder, environment):
+def cells(header, netlist, folder):
     """Read current at two bitline levels and two word grounds, read-port
     leakage and hold current, for many instances of the extracted cell."""
     instances, reads, leaks, holds, states = cell_blocks()
@@ -117,12 +119,12 @@ def cells(header, netlist, folder, environment):
                     f"alter vgnd dc = {ground}", "op", f"echo step {name}"]
         control += print_lines(reads + leaks + holds + states)
     control += ["quit", ".endc"]
-    text = spice.run(folder, "cells", "SIRTEN model cells",
-                     includes(header, netlist) + body("model_cells.sp") + instances + control, environment)
+    text = simulate(folder, "cells", "SIRTEN model cells", [header, netlist],
+                    body("model_cells.sp") + instances + control)
     vdd = supply(header)
     found = {}
     for name, part in spice.sections(text, "step").items():
-        values = spice.figures(part, reads + leaks + holds + states)
+        values = spice.values(part, reads + leaks + holds + states)
         found[name] = values
         wrong = [node for node in states if (values[node] > vdd / 2) != node.startswith(("v(xr", "v(xh"))]
         if wrong:
@@ -148,7 +150,7 @@ def supply(header):
     return float(found[1])
 
 
-def window(header, netlist, folder, environment, sense_time):
+def window(header, netlist, folder, sense_time):
     """Read currents of many words, each on its own word ground, averaged
     from the fall of the first word's RWLM to 10% of supply over the sense
     time."""
@@ -159,32 +161,29 @@ def window(header, netlist, folder, environment, sense_time):
                "let low = 0.1 * @vsup[dc]",
                "meas tran start when v(rwlm0)=$&low fall=1",
                f"let stop = start + {sense_time:.6g}"] + measures + ["quit", ".endc"]
-    text = spice.run(folder, "window", "SIRTEN model window",
-                     includes(header, netlist) + [f".param stop={stop:.6g}"]
-                     + body("model_window.sp") + lines + control, environment)
-    return list(spice.figures(text, names).values())
+    text = simulate(folder, "window", "SIRTEN model window", [header, netlist],
+                    [f".param stop={stop:.6g}"] + body("model_window.sp") + lines + control)
+    return list(spice.values(text, names).values())
 
 
-def bitline(header, netlist, folder, environment, sink):
+def bitline(header, netlist, folder, sink):
     """Release kick and capacitance of RBL15 with its sense load, from a
     sink of the given current."""
     stop = 8e-9 + 3 * SWING * CAPACITANCE_GUESS / sink
-    text = spice.run(folder, "bitline", "SIRTEN model bitline",
-                     includes(header, netlist) + [f".param sink={sink:.6g} stop={stop:.6g}"]
-                     + body("model_bitline.sp"), environment)
-    found = spice.figures(text, ["kick", "t_start", "t_end"])
+    text = simulate(folder, "bitline", "SIRTEN model bitline", [header, netlist],
+                    [f".param sink={sink:.6g} stop={stop:.6g}"] + body("model_bitline.sp"))
+    found = spice.values(text, ["kick", "t_start", "t_end"])
     return found["kick"], fit.capacitance(sink, found["t_start"], found["t_end"], SWING)
 
 
-def ground(header, netlist, folder, environment):
+def ground(header, netlist, folder):
     """Conductance of the selected word's RWLM pull-down."""
-    text = spice.run(folder, "ground", "SIRTEN model ground",
-                     includes(header, netlist) + [f".param dv_ground={DV_DRIVER}"] + body("model_ground.sp"),
-                     environment)
-    return fit.conductance(spice.figures(text, ["ground_current"])["ground_current"], DV_DRIVER)
+    text = simulate(folder, "ground", "SIRTEN model ground", [header, netlist],
+                    [f".param dv_ground={DV_DRIVER}"] + body("model_ground.sp"))
+    return fit.conductance(spice.values(text, ["ground_current"])["ground_current"], DV_DRIVER)
 
 
-def read_path(header, netlist, folder, environment):
+def read_path(header, netlist, folder):
     """Differentials at SAE of the extracted read path, in V, and the
     sense times, in s."""
     core = (ROOT / "cells" / "sirten_core.spice").read_text()
@@ -193,12 +192,11 @@ def read_path(header, netlist, folder, environment):
         raise spice.SimulationError("the core no longer includes the array as expected")
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "core.spice").write_text(core)
-    parts = includes(header, netlist, Path(folder) / "core.spice", BENCHES / "core_harness.spice",
-                     ROOT / "build" / "stim" / "access.spice") + body("model_read.sp")
-    text = spice.run(folder, "read", "SIRTEN model read path", parts, environment)
-    values = spice.figures(text, ["sense_one_ns", "sense_zero_ns", "differential_one_mv",
-                                  "differential_zero_mv", "ground_one_mv"])
-    return values
+    includes = [header, netlist, Path(folder) / "core.spice", BENCHES / "core_harness.spice",
+                ROOT / "build" / "stim" / "access.spice"]
+    text = simulate(folder, "read", "SIRTEN model read path", includes, body("model_read.sp"))
+    return spice.values(text, ["sense_one_ns", "sense_zero_ns", "differential_one_mv",
+                               "differential_zero_mv", "ground_one_mv"])
 
 
 # ============================================================================
@@ -209,7 +207,6 @@ def main():
     header_path = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
-    environment = dict(os.environ)
     header = header_path.read_text()
 
     nominal = folder / "nominal.spice"
@@ -220,8 +217,8 @@ def main():
     quiet.write_text(spice.without_klu(header))
 
     # cells and word ground
-    currents = cells(mismatch, netlist, folder, environment)
-    conductance = ground(nominal, netlist, folder, environment)
+    currents = cells(mismatch, netlist, folder)
+    conductance = ground(nominal, netlist, folder)
     vdd = currents["vdd"]
     median, sigma = fit.lognormal(currents["read"], "read current")
     leak, leak_sigma = fit.lognormal(currents["leak"], "read-port leakage")
@@ -236,15 +233,15 @@ def main():
     )
 
     # read path, whose sense times set the model's windows
-    path = read_path(nominal, netlist, folder, environment)
+    path = read_path(nominal, netlist, folder)
 
     # word ground, window current and bitline of the median cell
     draft = margin.Bitline(vdd=vdd, vref=vdd - 0.05, kick=0.0, capacitance=1.0, sense_time=1.0,
                            word_conductance=conductance)
     word = margin.word_ground(cell, draft, WORD_ONES)
-    averaged = window(mismatch, netlist, folder, environment, path["sense_one_ns"] * 1e-9)
+    averaged = window(mismatch, netlist, folder, path["sense_one_ns"] * 1e-9)
     cell = dataclasses.replace(cell, dynamic=fit.dynamic(averaged, median, word, cell.ground_slope))
-    kick, capacitance = bitline(nominal, netlist, folder, environment,
+    kick, capacitance = bitline(nominal, netlist, folder,
                                 median * math.exp(-word / cell.ground_slope))
 
     # latch

@@ -4,28 +4,30 @@
 
 import math
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # A run that takes longer than this has hung
-RUN_SECONDS = 1800
+TIMEOUT_S = 20 * 60
 
-ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                   r"no such command|unable to open|^undefined parameter|too (few|many) parameters",
-                   re.I | re.M)
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w()#.\[\]]*)\s*=\s*(\S+)", re.M)
+ERROR_LINE = re.compile(
+    r"^\s*(?:error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|interrupted due to error"
+    r"|cannot open|unable to open|failed to load|no such (?:vector|command)|undefined parameter"
+    r"|too (?:few|many) parameters|is not a valid|unknown subckt|\bmeas\w*\b.*\bfailed",
+    re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w()#.\[\]]*)\s*=\s*(\S+)")
 
 
-class SimulationError(RuntimeError):
+class SimulationError(Exception):
     pass
 
 
 # ============================================================================
 # Header
 # ============================================================================
-
 def mismatch_header(text):
     """The corner's header with the MOS sections swapped for their mismatch
     sections, so every instance draws its own mismatch."""
@@ -45,45 +47,76 @@ def without_klu(text):
 # Runs
 # ============================================================================
 
-def run(folder, name, title, parts, environment=None):
-    """Write a deck of the given parts into folder/name.sp, run it in batch,
-    and return its log. Any error line, a non-zero exit or a time-out fails."""
+def deck_text(body, includes):
+    """The body's title line, then an .include of each file, then the rest of the body."""
+    title, _, rest = body.partition("\n")
+    return "\n".join([title, *(f'.include "{Path(path).resolve()}"' for path in includes), rest])
+
+
+def error_lines(text):
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def run(deck, folder):
+    """Runs ngspice -b on deck in folder; returns its log and its CPU seconds."""
+    for path in deck["includes"]:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n" + "\n".join(parts) + "\n.end\n")
-    log = folder / f"{name}.log"
+    path = folder / deck["name"]
+    path.write_text(deck_text(deck["body"], deck["includes"]))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as stop:
-        raise SimulationError(f"{deck} ran past {RUN_SECONDS} s") from stop
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              errors="replace", timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past its limit of {TIMEOUT_S} s on {path}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
     text = done.stdout + done.stderr
-    log.write_text(text)
-    errors = ERROR.findall(text)
-    if done.returncode != 0 or errors:
-        first = next((line for line in text.splitlines() if ERROR.search(line)), f"exit {done.returncode}")
-        raise SimulationError(f"{deck}: {first.strip()}")
-    return text
+    path.with_suffix(".log").write_text(text)
+    if errors := error_lines(text):
+        raise SimulationError(f"ngspice on {path}: {errors[0]}")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice on {path} exited with {done.returncode}")
+    return text, cpu
 
 
-def figures(text, names):
-    """The last value printed as 'name = number' for each name, as floats."""
+# ============================================================================
+# Reading the log
+# ============================================================================
+
+def figures(text):
+    """{name: text of the value} of every 'name = value' line; a later line wins."""
     found = {}
-    for name, value in FIGURE.findall(text):
-        found[name.lower()] = value
-    values = {}
-    for name in names:
-        if name.lower() not in found:
-            raise SimulationError(f"{name} was not printed")
-        try:
-            number = float(found[name.lower()])
-        except ValueError as bad:
-            raise SimulationError(f"{name} = {found[name.lower()]!r} is no number") from bad
-        if not math.isfinite(number):
-            raise SimulationError(f"{name} is not finite")
-        values[name] = number
-    return values
+    for line in text.splitlines():
+        if match := FIGURE.match(line):
+            found[match[1].lower()] = match[2]
+    return found
+
+
+def figure(found, name):
+    name = name.lower()
+    if name not in found:
+        raise SimulationError(f"the log has no figure {name}")
+    try:
+        value = float(found[name])
+    except ValueError:
+        raise SimulationError(f"{name} = {found[name]} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} = {found[name]} is not finite")
+    return value
+
+
+def values(text, names):
+    """The last value printed under each name, as floats."""
+    found = figures(text)
+    return {name: figure(found, name) for name in names}
 
 
 def sections(text, marker):

@@ -191,21 +191,23 @@ def test_header_without_klu():
 
 def test_figures():
     log = "t_start = 3.03e-09\nt_end = 1.0254e-08\ni(vr0) = -2.5e-07\n"
-    found = spice.figures(log, ["t_start", "t_end", "i(vr0)"])
+    found = spice.values(log, ["t_start", "t_end", "i(vr0)"])
     assert found == {"t_start": 3.03e-9, "t_end": 1.0254e-8, "i(vr0)": -2.5e-7}
+    # a measure's line carries its window after the value
+    assert spice.values("window_0 = 3.7e-07 from= 5.8e-09 to= 2.6e-08\n", ["window_0"]) == {"window_0": 3.7e-7}
     with pytest.raises(spice.SimulationError):
-        spice.figures(log, ["t_middle"])
+        spice.values(log, ["t_middle"])
     with pytest.raises(spice.SimulationError):
-        spice.figures("t_start = failed\n", ["t_start"])
+        spice.values("t_start = failed\n", ["t_start"])
     with pytest.raises(spice.SimulationError):
-        spice.figures("t_start = nan\n", ["t_start"])
+        spice.values("t_start = nan\n", ["t_start"])
 
 
 def test_sections():
     log = "head\nstep full\na = 1\nstep bitline\na = 2\n"
     parts = spice.sections(log, "step")
-    assert spice.figures(parts["full"], ["a"])["a"] == 1
-    assert spice.figures(parts["bitline"], ["a"])["a"] == 2
+    assert spice.values(parts["full"], ["a"])["a"] == 1
+    assert spice.values(parts["bitline"], ["a"])["a"] == 2
 
 
 def test_kick_lifts_both_values():

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import latch  # noqa: E402
+from model import latch, spice  # noqa: E402
 
 OFFSET_LOG = """\
 Override trtol to 7 for xspice 'A' devices
@@ -290,7 +290,7 @@ def test_a_missing_controller_fails(tmp_path, monkeypatch):
 
 def test_a_slow_ngspice_fails(tmp_path, monkeypatch):
     header, netlist, folder = stand_in(tmp_path, monkeypatch, NOISE_LOG, spectrum=white_spectrum(), pause=5)
-    monkeypatch.setattr(latch, "TIMEOUT_S", 1)
+    monkeypatch.setattr(spice, "TIMEOUT_S", 1)
     with pytest.raises(latch.SimulationError, match="ran past"):
         latch.latch_noise(header, netlist, folder)
 
