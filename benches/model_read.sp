@@ -7,7 +7,7 @@ SIRTEN model bench, bitline differential at SAE on the extracted array
 * 2 reads word 3, so RBL15 discharges through a 1111 word, and cycle 3
 * reads word 2, so RBL14 holds. Each differential is taken as SAE crosses
 * half supply, ahead of the latch's kickback, and the sense time runs from
-* the word ground's fall to 10% of supply.
+* the word ground's fall to within 10% of its level at SAE.
 
 * ----------------------------------------------------------------------------
 * Clock and pins through 2 kOhm
@@ -37,20 +37,22 @@ set num_threads=1
 save xdut.rwlm62 xdut.rwlm63 xdut.rbl14 xdut.rbl15 xdut.sae vref vdd
 run
 let half = v(vdd)[0]/2
-let low = v(vdd)[0]/10
 
 * discharging bitline, word 3
-meas tran fall_one when v(xdut.rwlm63)=$&low fall=1 from=250n to=300n
 meas tran sae_one when v(xdut.sae)=$&half rise=1 from=250n to=350n
 meas tran rbl_one find v(xdut.rbl15) at=$&sae_one
 meas tran vref_one find v(vref) at=$&sae_one
 meas tran ground_one find v(xdut.rwlm63) at=$&sae_one
+let settled_one = ground_one + (v(vdd)[0] - ground_one)/10
+meas tran fall_one when v(xdut.rwlm63)=$&settled_one fall=1 from=250n to=$&sae_one
 
 * holding bitline, word 2
-meas tran fall_zero when v(xdut.rwlm62)=$&low fall=1 from=350n to=400n
 meas tran sae_zero when v(xdut.sae)=$&half rise=1 from=350n to=400n
 meas tran rbl_zero find v(xdut.rbl14) at=$&sae_zero
 meas tran vref_zero find v(vref) at=$&sae_zero
+meas tran ground_zero find v(xdut.rwlm62) at=$&sae_zero
+let settled_zero = ground_zero + (v(vdd)[0] - ground_zero)/10
+meas tran fall_zero when v(xdut.rwlm62)=$&settled_zero fall=1 from=350n to=$&sae_zero
 
 let sense_one_ns = 1e9*(sae_one - fall_one)
 let sense_zero_ns = 1e9*(sae_zero - fall_zero)

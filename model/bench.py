@@ -32,7 +32,7 @@ DV_BITLINE = 0.25
 DV_GROUND  = 0.03
 DV_DRIVER  = 0.02
 
-# Time from the window run's start to its first RWLM fall, with margin, s
+# Time from the window run's start to a settled word ground, s
 WINDOW_LEAD = 12e-9
 
 # Swing of the bitline capacitance run, and a capacitance that sets how
@@ -152,14 +152,15 @@ def supply(header):
 
 def window(header, netlist, folder, sense_time):
     """Read currents of many words, each on its own word ground, averaged
-    from the fall of the first word's RWLM to 10% of supply over the sense
-    time."""
+    over the sense time from the fall of the first word's RWLM to within
+    10% of its settled level."""
     lines, measures, names = window_block(READ_CELLS // WORD_ONES)
     stop = WINDOW_LEAD + sense_time
     control = [".control", "set num_threads=1",
                "save rwlm0 " + " ".join(f"i(vw{name[7:]})" for name in names), "run",
-               "let low = 0.1 * @vsup[dc]",
-               "meas tran start when v(rwlm0)=$&low fall=1",
+               f"meas tran settled find v(rwlm0) at={WINDOW_LEAD:.6g}",
+               "let level = settled + (@vsup[dc] - settled) / 10",
+               "meas tran start when v(rwlm0)=$&level fall=1",
                f"let stop = start + {sense_time:.6g}"] + measures + ["quit", ".endc"]
     text = simulate(folder, "window", "SIRTEN model window", [header, netlist],
                     [f".param stop={stop:.6g}"] + body("model_window.sp") + lines + control)

@@ -29,8 +29,8 @@ precharge, mux and latch input), it then discharges as::
 
 with V0 = VDD + V_k and I0' = k_t * I0 * (1 + lambda * V_k) * exp(-g / V_g),
 which tends to V0 - I0' t_s / C as lambda goes to 0. t_s runs from the
-word ground's fall to within 10% of supply, since the read node between
-the two port devices first gives up its precharge, to SAE. k_t is the
+word ground's fall to within 10% of its settled level, since the read node
+between the two port devices first gives up its precharge, to SAE. k_t is the
 read current averaged over that window, in a transient of row driver
 slices each with its word's four cells, against the DC current at the
 solved word ground. It holds what the DC figures miss: the word ground
@@ -80,7 +80,7 @@ class Bitline:
     vref: float                # V
     kick: float                # V_k, V
     capacitance: float         # C, F
-    sense_time: float          # t_s, RWLM within 10% of ground to SAE, s
+    sense_time: float          # t_s, RWLM within 10% of its level to SAE, s
     word_conductance: float    # G_word, S
 
 
