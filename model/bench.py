@@ -17,6 +17,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model import fit, latch, margin, spice
 
 ROOT = spice.ROOT
@@ -85,7 +87,8 @@ def cell_blocks():
 
 def window_block(words):
     """Instance lines of the window run, a row driver and the four cells of
-    its word for each word, and the measures of the cells' currents."""
+    its word for each word, each cell on a bitline of the measured
+    capacitance, and the measures of the bitlines at the window's ends."""
     lines, measures, names = [], [], []
     for word in range(words):
         lines.append(f"xd{word} high low low low low low wse wwl{word} rwl{word} "
@@ -93,10 +96,11 @@ def window_block(words):
         for bit in range(WORD_ONES):
             cell = f"{word}_{bit}"
             lines += [f"xw{cell} high low rbl_w{cell} low low rwl{word} rwlm{word} vdd 0 sirten_bitcell",
-                      f"vw{cell} rblsrc rbl_w{cell} 0",
-                      f".ic v(xw{cell}.q)={{vdd}} v(xw{cell}.qb)=0"]
-            measures.append(f"meas tran window_{cell} avg i(vw{cell}) from=$&start to=$&stop")
-            names.append(f"window_{cell}")
+                      f"cw{cell} rbl_w{cell} 0 {{bitline}}",
+                      f".ic v(xw{cell}.q)={{vdd}} v(xw{cell}.qb)=0 v(rbl_w{cell})={{vdd}}"]
+            measures += [f"meas tran begin_{cell} find v(rbl_w{cell}) at=$&start",
+                         f"meas tran end_{cell} find v(rbl_w{cell}) at=$&stop"]
+            names.append(cell)
     return lines, measures, names
 
 
@@ -150,21 +154,25 @@ def supply(header):
     return float(found[1])
 
 
-def window(header, netlist, folder, sense_time):
-    """Read currents of many words, each on its own word ground, averaged
-    over the sense time from the fall of the first word's RWLM to within
-    10% of its settled level."""
+def window(header, netlist, folder, sense_time, capacitance):
+    """Read currents of many words, each cell on its own word ground and on
+    a bitline of the given capacitance, averaged over the sense time from
+    the fall of the first word's RWLM to within 10% of its settled level.
+    Returns the currents and the median bitline level over the window."""
     lines, measures, names = window_block(READ_CELLS // WORD_ONES)
     stop = WINDOW_LEAD + sense_time
     control = [".control", "set num_threads=1",
-               "save rwlm0 " + " ".join(f"i(vw{name[7:]})" for name in names), "run",
+               "save rwlm0 " + " ".join(f"rbl_w{name}" for name in names), "run",
                f"meas tran settled find v(rwlm0) at={WINDOW_LEAD:.6g}",
                "let level = settled + (@vsup[dc] - settled) / 10",
                "meas tran start when v(rwlm0)=$&level fall=1",
                f"let stop = start + {sense_time:.6g}"] + measures + ["quit", ".endc"]
     text = simulate(folder, "window", "SIRTEN model window", [header, netlist],
-                    [f".param stop={stop:.6g}"] + body("model_window.sp") + lines + control)
-    return list(spice.values(text, names).values())
+                    [f".param stop={stop:.6g} bitline={capacitance:.6g}"] + body("model_window.sp") + lines + control)
+    found = spice.values(text, [f"{end}_{name}" for name in names for end in ("begin", "end")])
+    currents = [capacitance * (found[f"begin_{name}"] - found[f"end_{name}"]) / sense_time for name in names]
+    levels = [(found[f"begin_{name}"] + found[f"end_{name}"]) / 2 for name in names]
+    return currents, float(np.median(levels))
 
 
 def bitline(header, netlist, folder, sink):
@@ -240,10 +248,11 @@ def main():
     draft = margin.Bitline(vdd=vdd, vref=vdd - 0.05, kick=0.0, capacitance=1.0, sense_time=1.0,
                            word_conductance=conductance)
     word = margin.word_ground(cell, draft, WORD_ONES)
-    averaged = window(mismatch, netlist, folder, path["sense_one_ns"] * 1e-9)
-    cell = dataclasses.replace(cell, dynamic=fit.dynamic(averaged, median, word, cell.ground_slope))
     kick, capacitance = bitline(nominal, netlist, folder,
                                 median * math.exp(-word / cell.ground_slope))
+    averaged, level = window(mismatch, netlist, folder, path["sense_one_ns"] * 1e-9, capacitance)
+    cell = dataclasses.replace(cell, dynamic=fit.dynamic(averaged, median * (1 + cell.drain_slope * (level - vdd)),
+                                                         word, cell.ground_slope))
 
     # latch
     residual = latch.residual_offsets(mismatch, netlist, folder)

@@ -233,7 +233,9 @@ def test_window_block_names_every_cell_once():
     lines, measures, names = bench.window_block(3)
     assert len(names) == len(set(names)) == 3 * bench.WORD_ONES
     assert sum(line.endswith("sirten_rowdrv") for line in lines) == 3
-    assert all(f"window_{name[7:]} " in measure for name, measure in zip(names, measures))
+    assert len(measures) == 2 * len(names)
+    assert all(f"begin_{name} " in measures[2 * k] and f"end_{name} " in measures[2 * k + 1]
+               for k, name in enumerate(names))
 
 
 def test_cell_blocks_name_every_instance_once():
