@@ -1275,3 +1275,100 @@ RBL0 capacitance, extracted   27.6 fF at tt
     35.44 ns (``signoff sim signoff/sirten.toml halfselect --corner ss`` and
     ``access --corner ss``, commit a679d2d). The failed read of the first
     array was not traced further.
+
+7. Model, flow and logic bench
+==============================
+
+7.1 Bitline differential of the model (attempts)
+    The model bench compares the model's bitline-to-VREF differential at
+    SAE with the extracted read path (RBL15 discharging through a 1111
+    word, RBL14 holding). The attempts at ss, 0.55 V, 0 C are listed below,
+    each a scratch run of the model's block decks against one read path
+    run (discharge about -101.4 mV, hold about 63.0 mV) unless it names
+    another run.
+
+    1. DC read current at RWLM = 0 V cut by the solved word ground, the
+       bitline capacitance from a 1 uA sink with its cells left unset, and
+       the sense time from RWLM at half supply: -206 mV, about 100% off.
+       The saved waveforms showed three causes. The precharge device's
+       gate kicks the released bitline up by 12 mV, a column storing ones
+       loads the bitline through every on data gate (38.7 fF against
+       36.1 fF), and the bitline moves only once RWLM is near its final
+       level, because the read node first gives up the charge it took
+       when WSE kicked RWLM above VDD.
+    2. The kick measured in the bitline run, the column storing ones, a
+       sink of the read current, and the sense time from RWLM at 10% of
+       supply: -136 mV (35%). The hold case gave 61.8 mV (2%).
+    3. The read current averaged over the window in a transient of lone
+       cells on a stiff word ground (0.94 of the DC figure): -126 mV (25%).
+       A lone cell read in the extracted column with a stiff ground swung
+       177 mV in the window, and the read path 161 mV.
+    4. The window current from row driver slices, each with its word's four
+       cells on its own NAND: 0.80 of the DC figure, since the NAND's kick
+       above VDD and its finite pull-down both reach the cells' data gates
+       through the read node. The model then gave -106 mV (4.5%) with the
+       same read path run. At the other corners at 0.55 V the sense time
+       was negative at ff and fs and 4.6 ns at tt, because RWLM of a 1111
+       word settles at 55 to 76 mV there and never reached 10% of supply
+       before SAE.
+    5. The window starting where RWLM settles within 10% of its own level
+       (``signoff sim`` of the model bench at each corner, commit 1753f07):
+       13.3% at ss, 15.4% at tt, 14.6% at sf, 8.1% at ff and 11.0% at fs,
+       the model's discharge deeper than the read path's at every corner.
+       A cell on a bitline held at VDD missed the drain's fall, which
+       couples the data gate's gate q down through its overlap.
+    6. Each window cell on its own bitline of the measured capacitance,
+       the current taken from that bitline's fall and referred to the DC
+       figure at the window's mean bitline level: see the datasheet,
+       Section 7.3, for the figures at every corner.
+
+7.2 Word ground under four read currents
+    The model's word-ground solve puts RWLM of a 1111 word 37.1 mV above
+    ground at ss, 0.55 V (RWLM NAND 44.3 uS at 20 mV, cell slope 36.4 mV),
+    and the read path's RWLM63 sat at 37.9 mV at SAE (``signoff sim`` of
+    the model bench at ss). The NAND's comment claimed under 10 mV. Each
+    cell then sinks about a third of its current on a grounded RWLM, as
+    the design review's DR21 estimated. The sizes are unchanged here, and
+    the comment now gives the model's figure.
+
+7.3 Kit cells in a command bench
+    The model bench's read path stopped on ``unknown subckt ...
+    sg13g2_inv_1``: a command bench's netlist holds only the cells that it
+    lists, and the core harness and controller use kit cells. The bench
+    now lists sg13g2_inv_1, sg13g2_buf_1 and sg13g2_or2_1.
+
+7.4 Half-LSB unit in the logic bench's latch model
+    A latch model with its trip point at the offset less the code
+    correction less half an LSB made every search end one code low (180
+    failures in a scratch build). The latch netlist puts the half unit on
+    ``outp`` while CAL is high, which raises the trip point, so the model
+    adds half an LSB, and every search ends within half an LSB.
+
+7.5 Clean route with an empty report
+    The detailed router leaves its DRC report empty when routing is clean,
+    so an empty or cut-short report would read as no violation. The flow's
+    report reader also takes the count from the router log's last
+    "Number of violations" line and fails if the two differ.
+
+7.6 The controller's library outside signoff
+    ``cells/sirten_cal.spice`` names its d_cosim library through ``$ROOT``,
+    which only signoff fills in for a deck. Read by the model bench's own
+    deck, ngspice lower-cased the text and the library failed to load, so
+    ``model/latch.py`` writes a copy with the project's root filled in.
+
+7.7 Noise deck stopped at its first step
+    The latch noise deck holds the outputs at VDD through 1 MH inductors
+    for ``.noise``, which runs on the Sparse solver (KLU breaks ``.noise``).
+    The same inductors stopped its transient at the first step at ff,
+    0.75 V (timestep too small at 0.1 ps). They are 1 uH during the
+    transient, where that latch copy plays no part, and ``alter`` sets
+    them to 1 MH before ``.noise``.
+
+7.8 Trip points that follow the last decision
+    In probe runs of the model's four-latch deck at ss, a read 4 mV from
+    the bisected trip point repeated the previous decision up to three
+    times in a row. The bottom plates of the ``out`` trim groups float:
+    each time an output falls they are pushed to about -0.4 V and clamped,
+    and they charge from -0.016 to +0.20 V over 14 cycles. Trip points
+    therefore cluster on bisection steps, as Section 4.13 saw in the trim
+    bench. Not mended here.

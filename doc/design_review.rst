@@ -209,13 +209,58 @@ in the following table.
      - read_access and trim_span in CI; offset_calibrated at ss open
        (design notes, Section 4.13). The function run at ss, 0.55 V
        outside CI read 2 bits wrong after the row path resize (design
-       notes, Section 5.22), so the whole macro still fails at ss.
+       notes, Section 5.22) and 0 bits wrong after the low-phase fix
+       (Section 5.26, ``signoff sim`` of function at ss, commit 6b238aa).
    * - DR19
      - The trim bench is the costliest bench in CI and cuts SAE short.
      - medium
      - SAE from ``sirten_ctrl`` and one transient per sample, about 100 s
        of CPU time per sample against 144 s before.
      - ``trim`` at ss in CI.
+   * - DR20
+     - WCOL carries 128 gates, four times the load its driver was sized
+       for, and at tt it falls after the input latches reopen.
+     - medium
+     - Open. The driver is unchanged. The function runs at tt and ss and
+       the whole pattern runs at tt, ss and ff read 0 bits wrong (design
+       notes, Section 5.26), which does not show the race gone at every
+       point.
+     - ``function`` at tt in CI; ``pattern`` at every point (pending,
+       stopped in CI).
+   * - DR21
+     - The word ground of a 1111 word is weaker than the four read stacks
+       it sinks, and the replica does not copy it.
+     - medium
+     - Open. The sizes are unchanged. The model bench solves the word
+       ground and simulates it: 37.1 mV in the model and 37.9 mV in the
+       read path at ss, 0.55 V, where each cell sinks about a third of its
+       grounded current (design notes, Section 7.2).
+     - ``model`` bench at every corner (``word_ground_mv`` and
+       ``simulated_ground_mv`` beside model_agreement); read_access at ss.
+   * - DR22
+     - The latch inputs move while a slow decision is open at ss.
+     - medium
+     - Open. No isolation switches yet.
+     - ``trim`` at ss (offset_calibrated, pending).
+   * - DR23
+     - The floating nodes between the series write gates share charge with
+       a cell of the other state when its WWL rises.
+     - medium
+     - Open. No bench measures the disturb with mismatch at 85 C yet.
+     - None yet; hold_margin covers the idle cell only.
+   * - DR24
+     - Calibration sees a 26 fF MIM where reads see the bitline.
+     - medium
+     - Open, part of the calibrated offset miss.
+     - ``trim`` at ss and at ff and fs (offset_calibrated and
+       offset_calibrated_fast, pending).
+   * - DR25
+     - The cheaper solver setting neither holds nor saves on whole pattern
+       runs.
+     - high
+     - Open. The pattern runs keep the deck's own settings (design notes,
+       Section 5.24).
+     - ``pattern`` at every point (pending, stopped in CI).
 
 2. Later cases
 ==============
@@ -330,3 +375,57 @@ reading the plan; the others came from simulation of the first cut.
        word line starts to rise (design notes, Section 5.26).
      - The periphery scratch runs of Section 5.26; ``function`` at tt (CI)
        and ``pattern`` at every point.
+
+3. Cases found with the model, the flow and the logic bench
+===========================================================
+
+The cases below were found while the read-margin model, the controller's
+flow and the logic bench's latch models were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - A model of DC read current, a bitline capacitance from a sink and a
+       sense time from RWLM at half supply put the differential at SAE
+       about twice the read path's at ss (design notes, Section 7.1).
+     - high
+     - The precharge release kick, the column storing ones, the sense
+       window from the word ground's settling, and the window current of
+       row-driver slices with their words' cells.
+     - ``model`` bench at every corner (model_agreement).
+   * - M2
+     - RWLM of a 1111 word sits 38 to 76 mV above ground at 0.55 V, so
+       every read cell sinks a fraction of its grounded current; the
+       NAND's comment claimed under 10 mV.
+     - medium
+     - Open as DR21. The model solves and prints the word ground, and the
+       comment gives the model's figure.
+     - ``model`` bench (``word_ground_mv``, ``simulated_ground_mv``);
+       the planted fault ``word_ground_narrow`` fails read_access.
+   * - M3
+     - The trim transfer at ss, 0.55 V moves the trip point about 12.6 mV
+       per code below the mid code and about 6 mV above it.
+     - low
+     - None. The transfer is monotonic, so the search still ends at the
+       nearest code; the residual at ss stays set by the larger step.
+     - ``trimspan`` (trip points at codes 0, 7, 8 and 15, plotted in the
+       datasheet); ``trim`` at ss (offset_calibrated, pending).
+   * - M4
+     - The latch's trip point depends on its read history: the bottom
+       plates of the ``out`` trim groups float, are pushed below ground
+       each time an output falls, and charge up over cycles (from -0.016
+       to +0.20 V over 14 cycles at ss), so a read 4 mV from the trip
+       point repeated its previous decision up to three times.
+     - medium
+     - Open. Seen in probe runs of the model's four-latch deck only; it
+       adds to the calibrated offset miss (design notes, Section 4.13).
+     - ``trim`` at ss (offset_calibrated, pending); the model's
+       four-latch run prints each residual.
+
