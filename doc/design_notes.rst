@@ -1372,3 +1372,15 @@ RBL0 capacitance, extracted   27.6 fF at tt
     and they charge from -0.016 to +0.20 V over 14 cycles. Trip points
     therefore cluster on bisection steps, as Section 4.13 saw in the trim
     bench. Not mended here.
+
+7.9 The planted word-ground fault
+    The planted fault ``word_ground_narrow`` netlists the word-ground
+    NAND's pull-downs at 0.2 um for 2 um. CI runs it against read_access,
+    where no Q rises at ss (a first try at 0.4 um already read every word
+    as 0000). Run through the model bench at ss outside CI (``signoff sim``
+    on a patched copy of commit 6f4148a), it moved the model's figures:
+    the word-ground conductance fell from 44.3 to 2.65 uS, the solved word
+    ground rose from 37.1 to 102.6 mV (the read path's RWLM63 sat at
+    404.5 mV at SAE), the discharging bitline's differential went from
+    -112.4 mV to +61.6 mV, so a 1 reads as 0, and the failing-bit
+    probability from 3.3e-10 to 1.
