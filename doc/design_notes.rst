@@ -1384,3 +1384,13 @@ RBL0 capacitance, extracted   27.6 fF at tt
     404.5 mV at SAE), the discharging bitline's differential went from
     -112.4 mV to +61.6 mV, so a 1 reads as 0, and the failing-bit
     probability from 3.3e-10 to 1.
+
+7.10 Faults group past CI's limit
+    With a fourth planted fault, signoff gives each fault two of the eight
+    cores, so ``rwlm_ignores_word`` reran its ten half-select runs two at a
+    time, about 10 minutes each, and the clean-clone CI run of commit
+    33edf6a ran past 7,200 s. Under that fault a half-selected bitline moved
+    25.5 mV at tt, 0.75 V but only 9.7 mV at tt and 7.5 mV at ss, 0.55 V,
+    so the fault now aims at an own row that holds the half-select limit at
+    tt, 0.75 V alone (``half_select_tt_high``). It reruns one run, and the
+    half_select row still holds the limit at all ten points.
