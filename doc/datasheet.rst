@@ -196,7 +196,9 @@ following table.
      - 85 C
      - typical
 
-Rows with ``at 0.55 and 0.75 V`` are run at both supplies at every corner.
+A row held at 0.55 V runs every corner at that supply, the ff corner
+then at 0.55 V and 85 C. A row held at 0.55 and 0.75 V runs each corner
+at both supplies.
 
 The rows of the specification and the project's own rows are listed in
 the following table, with the worst figure over the points named.
@@ -290,6 +292,69 @@ the following table, with the worst figure over the points named.
      - 27.87 fF
      - ss
      - ``array_rbl``, extracted array
+
+The figures of the rows held at every corner are given in the following
+table, from the same CI run. The margins are the mean less 3 sigma over
+200 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - half_select, 0.55 V (mV)
+     - 1.97
+     - 0.83
+     - 2.87
+     - 1.05
+     - 2.39
+   * - half_select, 0.75 V (mV)
+     - 4.35
+     - 3.40
+     - 3.95
+     - 4.15
+     - 4.06
+   * - trim_span, 0.55 V (mV)
+     - 76.00
+     - 45.25
+     - 125.38
+     - 63.12
+     - 106.75
+   * - trim_span, 0.75 V (mV)
+     - 157.12
+     - 114.12
+     - 201.75
+     - 144.00
+     - 182.75
+   * - hold_margin, mean - 3 sigma (mV)
+     - 212.8
+     - 222.5
+     - 184.3
+     - 205.1
+     - 170.9
+   * - write_margin, mean - 3 sigma (mV)
+     - 133.9
+     - 74.9
+     - 206.3
+     - 72.5
+     - 216.1
+   * - model_agreement (%)
+     - 10.1
+     - 10.8
+     - 14.4
+     - 9.1
+     - 7.8
+   * - cell_hold_current (pA)
+     - 7.18
+     - 2.9
+     - 385
+     - 3.65
+     - 137
 
 The hold current of one cell against corner, at 0.55 V, is plotted below
 (``model`` bench, median of 100 extracted cells with mismatch).
@@ -513,7 +578,8 @@ The model and the extracted read path are compared at every corner at
 column's bitline read through a 1111 word and D0 a holding bitline, each
 against VREF at SAE. The error is the larger of the two, against the read
 path's figure. The figures come from ``signoff sim`` of the ``model`` bench
-at each corner on commit 6f4148a; the same bench runs in CI.
+at each corner on commit 6f4148a, and the clean-clone CI run of commit
+33edf6a gave the same figures to the last digit printed.
 
 .. list-table::
    :header-rows: 1

@@ -428,4 +428,15 @@ flow and the logic bench's latch models were built.
        adds to the calibrated offset miss (design notes, Section 4.13).
      - ``trim`` at ss (offset_calibrated, pending); the model's
        four-latch run prints each residual.
+   * - M5
+     - With a fourth planted fault signoff gives each fault two cores, and
+       ``rwlm_ignores_word`` reran its ten half-select runs two at a time,
+       so the clean-clone CI run of commit 33edf6a took 7,734 s, past CI's
+       7,200 s.
+     - high
+     - The fault aims at the own row ``half_select_tt_high`` (tt, 0.75 V,
+       where it lifts a half-selected bitline 25.5 mV); half_select still
+       holds the limit at all ten points (design notes, Section 7.10).
+     - The fault's half-select run on a patched copy (25.54 mV, outside
+       CI). No whole CI run was made on the final commit.
 

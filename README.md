@@ -38,7 +38,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim and trimspan benches hold one latch and one read mux as schematics and no array. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit 9403235, with an empty HOME. The whole run took 4,412 s of wall time and 322.6 CPU minutes (19,277 s user and 81 s system, 8 cores); its spec group took 2,371 s and its faults group 1,908 s (their CPU time was not recorded apart). The models configuration ended in SIGNOFF OPEN: every row that failed is on the pending list. Its faults group caught `cal_done_stuck`, `crossed_trim_wires` and `rwlm_ignores_word`. Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The commit after it changes this table, the pending list's reasons and the notes only. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, with an empty HOME. It exited 0 after 7,734 s of wall time and 634.7 CPU minutes (37,933 s user and 147 s system, 8 cores); its spec group took 4,186 s and its faults group 3,370 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access), `crossed_trim_wires` (trim_wiring) and `rwlm_ignores_word` (half_select). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. That run was past CI's 7,200 s, because with four faults signoff gives each two cores and `rwlm_ignores_word` reran ten half-select runs of about 10 minutes two at a time. The next commit aims that fault at one point, half-select at tt, 0.75 V (design notes, Section 7.10). That change was checked by `signoff validate`, by the fault's own half-select run on a patched copy (25.54 mV against a limit of 10 mV, outside CI), and by the drawn-block configurations and `make test` on a clean clone of the final commit (both SIGNOFF PASS, 196 tests passed); no whole `.ci/run` was made on it, and its faults group is estimated at about 16 minutes, set by the 15-minute offsets run of `crossed_trim_wires`. The commits after that change only the documents and the pending list's reasons. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
@@ -55,14 +55,15 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 9403235, wi
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C |
 | active_current | at most 50 uA | 9.21 uA | yes | CI: active, tt, 0.6 V, 27 C |
-| model_agreement | at most 15% | 14.4% worst (ff, 0.55 V, 85 C); 10.1% tt, 10.8% ss, 9.1% sf, 7.8% fs; the model's discharge is 8 to 14% deeper than the read path's at every corner | yes | outside CI: `signoff sim` of model at each corner, commit 6f4148a; model against the extracted read path |
-| fail_probability (stretch) | below 1e-6 | 3.3e-10 at ss | yes | outside CI: `signoff sim` of model, ss, 0.55 V, commit 6f4148a; model |
-| cell_hold_current (own, reported) | none | 2.9 pA (ss) to 385 pA (ff, 85 C) per cell | no limit | outside CI: `signoff sim` of model at each corner, 0.55 V, commit 6f4148a; extracted cell, median of 100 |
+| model_agreement | at most 15% | 14.4% worst (ff, 0.55 V, 85 C); 10.1% tt, 10.8% ss, 9.1% sf, 7.8% fs; the model's discharge is 8 to 14% deeper than the read path's at every corner | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
+| fail_probability (stretch) | below 1e-6 | 3.3e-10 at ss | yes | CI: model, ss, 0.55 V; model |
+| cell_hold_current (own, reported) | none | 2.9 pA (ss) to 385 pA (ff, 85 C) per cell | no limit | CI: model, every corner, 0.55 V; extracted cell, median of 100 |
 | area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten_array configuration, drawn array |
 | logic_bench | 0 failures | 0 over 90 searches, with latch offsets of k LSB plus and minus 0.1 LSB in both directions and latches that answer differently on two equal comparisons | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
-| flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | outside CI: `signoff sim` of flow, routed controller |
-| flow_violations | 0 | 0 | yes | outside CI: `signoff sim` of flow, detailed router's DRC report |
+| flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | CI: flow, routed controller |
+| flow_violations | 0 | 0 | yes | CI: flow, detailed router's DRC report and log |
+| half_select_tt_high (own) | at most 10 mV | 4.35 mV, the half_select figure at tt, 0.75 V in CI; the row itself was added after that run | yes | CI: halfselect, tt, 0.75 V (as half_select); the planted fault rwlm_ignores_word aims at this row |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
 | function_cost (own) | at most 1000 | 761.8 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
 | offset_calibrated_fast (own) | at most 5 mV | 13.375 mV (ff, sample 2); ff 2.6, 13.4 and 11.4 mV, fs 4.1, 1.1 and 0.6 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
