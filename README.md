@@ -38,7 +38,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim and trimspan benches hold one latch and one read mux as schematics and no array. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, with an empty HOME. It exited 0 after 7,734 s of wall time and 634.7 CPU minutes (37,933 s user and 147 s system, 8 cores); its spec group took 4,186 s and its faults group 3,370 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access), `crossed_trim_wires` (trim_wiring) and `rwlm_ignores_word` (half_select). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. That run was past CI's 7,200 s, because with four faults signoff gives each two cores and `rwlm_ignores_word` reran ten half-select runs of about 10 minutes two at a time. The next commit aims that fault at one point, half-select at tt, 0.75 V (design notes, Section 7.10). That change was checked by `signoff validate`, by the fault's own half-select run on a patched copy (25.54 mV against a limit of 10 mV, outside CI), and by the drawn-block configurations and `make test` on a clean clone of the final commit (both SIGNOFF PASS, 196 tests passed); no whole `.ci/run` was made on it, and its faults group is estimated at about 16 minutes, set by the 15-minute offsets run of `crossed_trim_wires`. The commits after that change only the documents and the pending list's reasons. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, with an empty HOME. It exited 0 after 7,734 s of wall time and 634.7 CPU minutes (37,933 s user and 147 s system, 8 cores); its spec group took 4,186 s and its faults group 3,370 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access), `crossed_trim_wires` (trim_wiring) and `rwlm_ignores_word` (half_select). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. That run was past CI's 7,200 s, because with four faults signoff gives each two cores and `rwlm_ignores_word` reran ten half-select runs of about 10 minutes two at a time. The next commit aims that fault at one point, half-select at tt, 0.75 V (design notes, Section 7.10). That change was checked by `signoff validate`, by the fault's own half-select run on a patched copy (25.54 mV against a limit of 10 mV, outside CI), by `signoff run --only =spec --items=half_select_tt_high` on a clean clone (the row met, 4.35 mV, as in CI), and by the drawn-block configurations and `make test` on a clean clone of the final commit (both SIGNOFF PASS, 196 tests passed); no whole `.ci/run` was made on it, and its faults group is estimated at about 16 minutes, set by the 15-minute offsets run of `crossed_trim_wires`. The commits after that change only the documents and the pending list's reasons. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, wi
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | CI: flow, routed controller |
 | flow_violations | 0 | 0 | yes | CI: flow, detailed router's DRC report and log |
-| half_select_tt_high (own) | at most 10 mV | 4.35 mV, the half_select figure at tt, 0.75 V in CI; the row itself was added after that run | yes | CI: halfselect, tt, 0.75 V (as half_select); the planted fault rwlm_ignores_word aims at this row |
+| half_select_tt_high (own) | at most 10 mV | 4.35 mV, the half_select figure at tt, 0.75 V in CI; the row itself was added after that run and gave 4.35 mV when run alone on a clean clone (outside CI) | yes | CI: halfselect, tt, 0.75 V (as half_select); the planted fault rwlm_ignores_word aims at this row |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
 | function_cost (own) | at most 1000 | 761.8 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
 | offset_calibrated_fast (own) | at most 5 mV | 13.375 mV (ff, sample 2); ff 2.6, 13.4 and 11.4 mV, fs 4.1, 1.1 and 0.6 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
