@@ -267,13 +267,14 @@ def main():
 
     one = line(path["sense_one_ns"])
     zero = line(path["sense_zero_ns"])
+    reads = margin.differentials(cell, one)
     model = {
-        "discharge": margin.differentials(cell, one)["discharge"],
+        "discharge": reads["discharge"],
         "hold":      margin.differentials(cell, zero)["hold"],
     }
     simulated = {"discharge": path["differential_one_mv"] / 1e3, "hold": path["differential_zero_mv"] / 1e3}
     error = margin.error_pct(model, simulated)
-    weak = margin.differentials(cell, one)["weak"]
+    weak = reads["weak"]
     probability = margin.fail_probability(cell, one, sensing)
 
     figures = {

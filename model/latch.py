@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy
 
-from model.spice import SimulationError, error_lines, figure, figures, run  # noqa: F401
+from model.spice import SimulationError, figure, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_BODY = ROOT / "benches" / "model_latch.sp"

@@ -133,11 +133,11 @@ def test_offsets_refuses_a_trip_point_at_the_end_of_the_search(value):
     "Undefined parameter [vdd]",
 ])
 def test_error_lines_are_found(line):
-    assert latch.error_lines(f"Circuit: x\n{line}\nngspice-45 done\n") == [line]
+    assert spice.error_lines(f"Circuit: x\n{line}\nngspice-45 done\n") == [line]
 
 
 def test_ordinary_lines_are_no_errors():
-    assert latch.error_lines(OFFSET_LOG + NOISE_LOG + "Note: Starting dynamic gmin stepping\n") == []
+    assert spice.error_lines(OFFSET_LOG + NOISE_LOG + "Note: Starting dynamic gmin stepping\n") == []
 
 
 # ----------------------------------------------------------------------------
