@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/sirten.toml
 
-.PHONY: all stim offsets logic test function crossings signoff clean
+.PHONY: all stim offsets bitline logic test function crossings signoff clean
 
-all: cosim stim offsets layout
+all: cosim stim offsets layout bitline
 
 include mk/*.mk
 
@@ -31,6 +31,20 @@ offsets: $(OFFSETS)
 
 $(OFFSETS): benches/offsets.py cells/sirten.spice cells/sirten_core.spice
 	$(PYTHON) benches/offsets.py build/offsets
+
+# ----------------------------------------------------------------------------
+# Read bitlines of the trim bench
+# ----------------------------------------------------------------------------
+ARRAY_PEX := build/extracted/sirten_array.spice
+BITLINE   := build/extracted/sirten_rbl.spice
+
+bitline: $(BITLINE)
+
+$(ARRAY_PEX): $(LAYOUT_DIR)/sirten_array.gds cells/sirten_array.spice cells/sirten_bitcell.spice
+	signoff extract $(CONFIG) sirten_array
+
+$(BITLINE): scripts/cut_bitline.py $(ARRAY_PEX)
+	$(PYTHON) scripts/cut_bitline.py $(ARRAY_PEX) $@
 
 # ----------------------------------------------------------------------------
 # Controller testbench in Icarus

@@ -11,6 +11,7 @@ SIRTEN trim bench, latch offset before and after the controller's search
 
 .param vdd=0.55
 .include ../cells/sirten_cal.spice
+.include ../build/extracted/sirten_rbl.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and bitline
@@ -30,10 +31,18 @@ RRBL   rbls   rbld   2k
 XMRBN  rbld   pch    rbl0 0   sg13_lv_nmos w=2u l=0.13u ng=2
 XMRBP  rbld   pchb   rbl0 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XPCHB  pchb   pch    vdd  0   sg13g2_inv_1
-XCRBL  rbl0   0      cap_cmim w=4.1u l=4.1u
-RRBL1  vdd    rbl1   2k
-RRBL2  vdd    rbl2   2k
-RRBL3  vdd    rbl3   2k
+
+* Read bitlines RBL0 to RBL3 as extracted, cut from the array by
+* scripts/cut_bitline.py in make all, each with its precharge device. The
+* half-selected RBL1 to RBL3 are held at VDD, and RBL0's precharge stays off
+* because the switch above sets it.
+XRBL   rbl0   rbl1   rbl2   rbl3   vdd 0 sirten_rbl
+RPCHON 0      pchon  2k
+RPCHOF vdd    pchoff 2k
+XPCH0  rbl0   pchoff vdd    0      sirten_precharge
+XPCH1  rbl1   pchon  vdd    0      sirten_precharge
+XPCH2  rbl2   pchon  vdd    0      sirten_precharge
+XPCH3  rbl3   pchon  vdd    0      sirten_precharge
 
 * ----------------------------------------------------------------------------
 * Clock, reset and read pins
@@ -59,12 +68,12 @@ RDEC3  0      dec3   2k
 
 * Reads of the raw phase need DONE while the controller is still in reset,
 * so DONEI is the OR of a bench source and the controller's CAL_DONE.
-VRAW   raws   0      pwl(0 {vdd} 960n {vdd} 962n 0)
+VRAW   raws   0      pwl(0 {vdd} 860n {vdd} 862n 0)
 RRAW   raws   raw    2k
 XDONE  donei  raw    cal_done vdd 0 sg13g2_or2_1
 
 * reset released at 8 V/us after the raw phase
-VRST   rsts   0      pwl(0 0 960n 0 {960n+vdd/8e6} {vdd})
+VRST   rsts   0      pwl(0 0 860n 0 {860n+vdd/8e6} {vdd})
 RRST   rsts   rst_n  2k
 
 * ----------------------------------------------------------------------------
@@ -107,19 +116,26 @@ compose weights values 1 2 4 8
 * over 20 ns at ss to decide, so Q is taken late in the cycle. Q = 1 means
 * SAIN lies below the trip point.
 
+* Both searches end on a 0.25 mV interval. The raw range of +-32 mV holds
+* over five sigma of the raw spread (5.56 mV at ss), and the residual range
+* of +-16 mV holds every residual so far (worst 13.4 mV at ff), both from the
+* CI run of commit 33edf6a. A search whose reads all fall one way prints the
+* edge of its range, which fails the row, rather than a value inside it.
+
 * ----------------------------------------------------------------------------
 * Raw offset, controller held in reset
 * ----------------------------------------------------------------------------
-* Nine halvings of +-64 mV in cycles 0 to 8
-let low = -0.064
-let high = 0.064
+* Eight halvings of +-32 mV in cycles 0 to 7
+let span = 0.032
+let low = -span
+let high = span
 let middle = 0
 alter vdiff dc = 0
 let cycle = 0
 let stop_time = 140e-9
 stop when time > $&stop_time
 run
-while cycle < 9
+while cycle < 8
   let qend = v(q)[length(v(q)) - 1]
   if qend gt half
     let low = middle
@@ -127,7 +143,7 @@ while cycle < 9
     let high = middle
   end
   let middle = (low + high)/2
-  if cycle = 8
+  if cycle = 7
     let middle = 0
   end
   alter vdiff dc = $&middle
@@ -138,6 +154,12 @@ while cycle < 9
   resume
 end
 let raw_offset_mv = 500*(low + high)
+if high ge span
+  let raw_offset_mv = 1000*span
+end
+if low le -span
+  let raw_offset_mv = -1000*span
+end
 
 * ----------------------------------------------------------------------------
 * Calibration
@@ -145,7 +167,7 @@ let raw_offset_mv = 500*(low + high)
 * Wait for CAL_DONE, at most 30 cycles. The read of the next edge still sees
 * the settling bitline, so the search starts one cycle later.
 let done_cycle = 0
-while cycle < 40
+while cycle < 39
   if done_cycle = 0
     if v(cal_done)[length(v(q)) - 1] gt half
       let done_cycle = cycle
@@ -174,11 +196,13 @@ end
 * ----------------------------------------------------------------------------
 * Residual offset after the controller's search
 * ----------------------------------------------------------------------------
-let low = -0.064
-let high = 0.064
+* Seven halvings of +-16 mV
+let span = 0.016
+let low = -span
+let high = span
 let middle = 0
 let step = 0
-while step < 9
+while step < 7
   delete all
   let cycle = cycle + 1
   let stop_time = stop_time + 100e-9
@@ -195,8 +219,14 @@ while step < 9
   let step = step + 1
 end
 let signed_residual = 500*(low + high)
+if high ge span
+  let signed_residual = 1000*span
+end
+if low le -span
+  let signed_residual = -1000*span
+end
 let residual_offset_mv = abs(signed_residual)
-let calibration_cycles = done_cycle - 9
+let calibration_cycles = done_cycle - 8
 print raw_offset_mv residual_offset_mv signed_residual code calibration_cycles
 quit
 .endc
