@@ -26,6 +26,45 @@ its fix. Figures name the run that showed them.
     pull-downs are now 0.3/0.13 um, and one idle cell leaks 0.87 nA (scratch
     leakage bench, ff, one cell).
 
+1.3 Floating write nodes (open)
+    A write to one word leaves wq and wqb of that word's cells in every
+    row floating at write levels, because WCOL is high in all rows and WWL
+    only in the written one. A later WWL pulse in another row, with WCOL
+    low, joins those nodes to storage nodes that may hold the other state.
+    The writenode bench holds both states with the write nodes preset to
+    the opposite levels and pulses WWL for 50 ns. Its figure is the largest
+    storage node excursion, held to the 70 mV of hold_margin.
+
+    The excursion depends on the WWL edge. The row driver loaded by a row
+    of 16 cells gives 0.43 ns rise and 0.73 ns fall at ff, 0.75 V and
+    0.81 ns rise and 0.78 ns fall at fs, 0.75 V (10 to 90 %, scratch run of
+    sirten_rowdrv with the extracted WWL0 capacitance). The bench uses the
+    ff edges at both corners, as ramps of 0.5 ns rise and 0.9 ns fall. The
+    table gives the excursion over 200 mismatch samples (``signoff sim
+    signoff/sirten.toml writenode --corner ff,fs --at vdd=0.75``, and the
+    same deck with 2 ns ramps in scratch).
+
+    ==========  ======  =========  ==========  ==========  ===================
+    Edges (ns)  Corner  Mean (mV)  Sigma (mV)  Worst (mV)  Mean+3 sigma (mV)
+    ==========  ======  =========  ==========  ==========  ===================
+    0.5/0.9     ff      65.5       2.82        76.4        74.0
+    0.5/0.9     fs      71.4       3.37        84.1        81.5
+    2/2         ff      29.7       0.78        32.9        32.1
+    2/2         fs      38.0       1.06        42.0        41.1
+    ==========  ======  =========  ==========  ==========  ===================
+
+    With the driver's edges the largest excursion is the rise of the low
+    node as WWL rises, where wqb at VDD shares its charge with qb (or wq
+    with q in the other state) faster than the pull-down restores it. The
+    fall of the high node at the WWL fall, which is coupling through the
+    row gate, comes second. Every one of the 400 samples kept its state in
+    both runs. The 70 mV bar is a static margin at 0.55 V, so it may be
+    stricter than a transient disturb at 0.75 V needs, but the row is not
+    met.
+    The cell's layout is drawn and is left as it is. No fix has been
+    simulated. A slower WWL rise lowers the excursion, as the 2 ns runs
+    show, at the cost of write time.
+
 2. Write driver
 ===============
 
