@@ -66,6 +66,24 @@ let delays[6] = fall_q2 - fall_zeros
 let delays[7] = fall_q3 - fall_zeros
 let read_access_ns = 1e9*vecmax(delays)
 
+* discharging bitline against the VREF sample as SAE rises on the read of
+* ones, worst bit
+meas tran sae_ones when v(xdut.sae)=$&half rise=1 from=250n to=350n
+meas tran ones_sain0 find v(xdut.sain0) at=$&sae_ones
+meas tran ones_sain1 find v(xdut.sain1) at=$&sae_ones
+meas tran ones_sain2 find v(xdut.sain2) at=$&sae_ones
+meas tran ones_sain3 find v(xdut.sain3) at=$&sae_ones
+meas tran ones_sref0 find v(xdut.sref0) at=$&sae_ones
+meas tran ones_sref1 find v(xdut.sref1) at=$&sae_ones
+meas tran ones_sref2 find v(xdut.sref2) at=$&sae_ones
+meas tran ones_sref3 find v(xdut.sref3) at=$&sae_ones
+let signals = vector(4)*0
+let signals[0] = ones_sref0 - ones_sain0
+let signals[1] = ones_sref1 - ones_sain1
+let signals[2] = ones_sref2 - ones_sain2
+let signals[3] = ones_sref3 - ones_sain3
+let ones_differential_mv = 1e3*vecmin(signals)
+
 * bitline side just after SAE on the read of zeros, worst bit
 meas tran sae_zeros when v(xdut.sae)=$&late rise=1 from=350n to=450n
 meas tran sain_at0 find v(xdut.sain0) at=$&sae_zeros
@@ -82,7 +100,7 @@ let margins[1] = sain_at1 - sref_at1
 let margins[2] = sain_at2 - sref_at2
 let margins[3] = sain_at3 - sref_at3
 let hold_differential_mv = 1e3*vecmin(margins)
-print read_access_ns hold_differential_mv
+print read_access_ns hold_differential_mv ones_differential_mv
 
 * waveforms of bit 0 for the datasheet plot
 set wr_singlescale

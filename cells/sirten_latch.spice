@@ -31,7 +31,7 @@ XMRDN  din   SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * MIM units hang on the outputs, and an NMOS grounds the bottom plate of each
 * group that is in. The switch sits at VSS, so it has full gate drive at
-* every corner however far the outputs fall. A group that is out floats.
+* every corner however far the outputs fall.
 XMI0N  trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMI0P  trimb0 TRIM0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMI1N  trimb1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
@@ -53,44 +53,69 @@ XMSP1  ctp1  trimb1 VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
 XMSP2  ctp2  trimb2 VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=4
 XMSP3  ctp3  trimb3 VSS  VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 
+* Reset of the groups that are out. Their bottom plates would otherwise
+* float, be pushed below ground each time their output falls and charge up
+* over the cycles through the switch junction, so the trip point followed
+* the last few decisions. Two PMOS in series pull each such plate to VDD
+* while SAE is low, and the plate then follows its output down without
+* going below ground.
+XRN0A  rn0   TRIM0  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ width follows the group size
+XRN0B  ctn0  SAE    rn0  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRN1A  rn1   TRIM1  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRN1B  ctn1  SAE    rn1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRN2A  rn2   TRIM2  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XRN2B  ctn2  SAE    rn2  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XRN3A  rn3   TRIM3  VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XRN3B  ctn3  SAE    rn3  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XRP0A  rp0   trimb0 VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRP0B  ctp0  SAE    rp0  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRP1A  rp1   trimb1 VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRP1B  ctp1  SAE    rp1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRP2A  rp2   trimb2 VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XRP2B  ctp2  SAE    rp2  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XRP3A  rp3   trimb3 VDD  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XRP3B  ctp3  SAE    rp3  VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XRHA   rh    CAL    VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRHB   cth   SAE    rh   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
 * One unit on outp while CAL is high. A code step moves a unit from one
 * output to the other, so a single unit is half an LSB.
 XMSH   cth   CAL    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCTH   outp  cth    cap_cmim w=1.45u l=1.45u
+XCTH   outp  cth    cap_cmim w=1.9u l=1.9u
 
-* units of 1.45 um square, 3.4 fF with fringe at typical (2.7 fF at 1.3 um),
-* top plate on the output; 1.3 um units left the span at ss, 0.55 V with the
-* kit's low capacitance corner at 36.6 mV (design notes, Section 4.18)
-XCTN00 outn ctn0 cap_cmim w=1.45u l=1.45u
-XCTN10 outn ctn1 cap_cmim w=1.45u l=1.45u
-XCTN11 outn ctn1 cap_cmim w=1.45u l=1.45u
-XCTN20 outn ctn2 cap_cmim w=1.45u l=1.45u
-XCTN21 outn ctn2 cap_cmim w=1.45u l=1.45u
-XCTN22 outn ctn2 cap_cmim w=1.45u l=1.45u
-XCTN23 outn ctn2 cap_cmim w=1.45u l=1.45u
-XCTN30 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN31 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN32 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN33 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN34 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN35 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN36 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTN37 outn ctn3 cap_cmim w=1.45u l=1.45u
-XCTP00 outp ctp0 cap_cmim w=1.45u l=1.45u
-XCTP10 outp ctp1 cap_cmim w=1.45u l=1.45u
-XCTP11 outp ctp1 cap_cmim w=1.45u l=1.45u
-XCTP20 outp ctp2 cap_cmim w=1.45u l=1.45u
-XCTP21 outp ctp2 cap_cmim w=1.45u l=1.45u
-XCTP22 outp ctp2 cap_cmim w=1.45u l=1.45u
-XCTP23 outp ctp2 cap_cmim w=1.45u l=1.45u
-XCTP30 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP31 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP32 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP33 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP34 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP35 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP36 outp ctp3 cap_cmim w=1.45u l=1.45u
-XCTP37 outp ctp3 cap_cmim w=1.45u l=1.45u
+* units of 1.9 um square, top plate on the output; with the plates of the
+* out groups reset, 1.7 um units left the span at ss, 0.55 V at 41.4 mV
+* (design notes, Section 4.21)
+XCTN00 outn ctn0 cap_cmim w=1.9u l=1.9u
+XCTN10 outn ctn1 cap_cmim w=1.9u l=1.9u
+XCTN11 outn ctn1 cap_cmim w=1.9u l=1.9u
+XCTN20 outn ctn2 cap_cmim w=1.9u l=1.9u
+XCTN21 outn ctn2 cap_cmim w=1.9u l=1.9u
+XCTN22 outn ctn2 cap_cmim w=1.9u l=1.9u
+XCTN23 outn ctn2 cap_cmim w=1.9u l=1.9u
+XCTN30 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN31 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN32 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN33 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN34 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN35 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN36 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTN37 outn ctn3 cap_cmim w=1.9u l=1.9u
+XCTP00 outp ctp0 cap_cmim w=1.9u l=1.9u
+XCTP10 outp ctp1 cap_cmim w=1.9u l=1.9u
+XCTP11 outp ctp1 cap_cmim w=1.9u l=1.9u
+XCTP20 outp ctp2 cap_cmim w=1.9u l=1.9u
+XCTP21 outp ctp2 cap_cmim w=1.9u l=1.9u
+XCTP22 outp ctp2 cap_cmim w=1.9u l=1.9u
+XCTP23 outp ctp2 cap_cmim w=1.9u l=1.9u
+XCTP30 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP31 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP32 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP33 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP34 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP35 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP36 outp ctp3 cap_cmim w=1.9u l=1.9u
+XCTP37 outp ctp3 cap_cmim w=1.9u l=1.9u
 
 * ----------------------------------------------------------------------------
 * SR latch and output buffer

@@ -222,43 +222,43 @@ XP1E0 pe0   WDB0 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u   $ static, off the cloc
 XP2E0 es0   RELB pe0  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XN1E0 es0   WDB0 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XN2E0 es0   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5E0 eg0  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6E0 eg0  es0  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5E0 eg0  CLK  e0c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6E0 e0c  es0  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7E0 WSE0 eg0  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u   $ 16 RWLM gates, 4 precharge gates, wire
-XN7E0 WSE0 eg0  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
+XP5E0 eg0  CLK  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XP6E0 eg0  es0  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XN5E0 eg0  CLK  e0c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6E0 e0c  es0  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7E0 WSE0 eg0  VDD  VDD  sg13_lv_pmos w=20u   l=0.13u   $ 16 RWLM gates, 4 precharge gates, wire
+XN7E0 WSE0 eg0  VSS  VSS  sg13_lv_nmos w=6u    l=0.13u
 
 XP1E1 pe1   WDB1 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XP2E1 es1   RELB pe1  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XN1E1 es1   WDB1 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XN2E1 es1   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5E1 eg1  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6E1 eg1  es1  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5E1 eg1  CLK  e1c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6E1 e1c  es1  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7E1 WSE1 eg1  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
-XN7E1 WSE1 eg1  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
+XP5E1 eg1  CLK  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XP6E1 eg1  es1  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XN5E1 eg1  CLK  e1c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6E1 e1c  es1  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7E1 WSE1 eg1  VDD  VDD  sg13_lv_pmos w=20u   l=0.13u
+XN7E1 WSE1 eg1  VSS  VSS  sg13_lv_nmos w=6u    l=0.13u
 
 XP1E2 pe2   WDB2 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XP2E2 es2   RELB pe2  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XN1E2 es2   WDB2 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XN2E2 es2   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5E2 eg2  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6E2 eg2  es2  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5E2 eg2  CLK  e2c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6E2 e2c  es2  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7E2 WSE2 eg2  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
-XN7E2 WSE2 eg2  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
+XP5E2 eg2  CLK  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XP6E2 eg2  es2  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XN5E2 eg2  CLK  e2c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6E2 e2c  es2  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7E2 WSE2 eg2  VDD  VDD  sg13_lv_pmos w=20u   l=0.13u
+XN7E2 WSE2 eg2  VSS  VSS  sg13_lv_nmos w=6u    l=0.13u
 
 XP1E3 pe3   WDB3 VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XP2E3 es3   RELB pe3  VDD  sg13_lv_pmos w=1.2u  l=0.13u
 XN1E3 es3   WDB3 VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XN2E3 es3   RELB VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
-XP5E3 eg3  CLK  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XP6E3 eg3  es3  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u
-XN5E3 eg3  CLK  e3c  VSS  sg13_lv_nmos w=2u    l=0.13u
-XN6E3 e3c  es3  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XP7E3 WSE3 eg3  VDD  VDD  sg13_lv_pmos w=12u   l=0.13u
-XN7E3 WSE3 eg3  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
+XP5E3 eg3  CLK  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XP6E3 eg3  es3  VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u
+XN5E3 eg3  CLK  e3c  VSS  sg13_lv_nmos w=3u    l=0.13u
+XN6E3 e3c  es3  VSS  VSS  sg13_lv_nmos w=3u    l=0.13u
+XP7E3 WSE3 eg3  VDD  VDD  sg13_lv_pmos w=20u   l=0.13u
+XN7E3 WSE3 eg3  VSS  VSS  sg13_lv_nmos w=6u    l=0.13u
 .ends

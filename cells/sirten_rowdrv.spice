@@ -29,25 +29,25 @@ XNR2 RWL  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
 * ----------------------------------------------------------------------------
 * Word grounds, RWLM = NAND(RWL, WSE)
 * ----------------------------------------------------------------------------
-* The stack sinks four read currents, so it is wide to keep RWLM near 0 V.
+* The two-high stack is as wide as the four read stacks of a 1111 word.
 * WSE switches at the top of the stack, above the static RWL device.
 XPM0 RWLM0 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPM1 RWLM0 WSE0 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNM0 RWLM0 WSE0 nm0  VSS  sg13_lv_nmos w=2u    l=0.13u  $ RWLM rises about 37 mV under four read currents at ss
-XNM1 nm0   RWL  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM0 RWLM0 WSE0 nm0  VSS  sg13_lv_nmos w=4u    l=0.13u  $ RWLM sits 19 mV up under four read currents at ss (38 mV at 2 um)
+XNM1 nm0   RWL  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
 XPM2 RWLM1 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPM3 RWLM1 WSE1 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNM2 RWLM1 WSE1 nm1  VSS  sg13_lv_nmos w=2u    l=0.13u
-XNM3 nm1   RWL  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM2 RWLM1 WSE1 nm1  VSS  sg13_lv_nmos w=4u    l=0.13u
+XNM3 nm1   RWL  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
 XPM4 RWLM2 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPM5 RWLM2 WSE2 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNM4 RWLM2 WSE2 nm2  VSS  sg13_lv_nmos w=2u    l=0.13u
-XNM5 nm2   RWL  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM4 RWLM2 WSE2 nm2  VSS  sg13_lv_nmos w=4u    l=0.13u
+XNM5 nm2   RWL  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 
 XPM6 RWLM3 RWL  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
 XPM7 RWLM3 WSE3 VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNM6 RWLM3 WSE3 nm3  VSS  sg13_lv_nmos w=2u    l=0.13u
-XNM7 nm3   RWL  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
+XNM6 RWLM3 WSE3 nm3  VSS  sg13_lv_nmos w=4u    l=0.13u
+XNM7 nm3   RWL  VSS  VSS  sg13_lv_nmos w=4u    l=0.13u
 .ends

@@ -100,6 +100,21 @@ its fix. Figures name the run that showed them.
     in the same deck (ngspice on the deck that ``signoff sim`` wrote, fs,
     0.75 V). The cause of the overshoot was not traced further.
 
+3.4 Word ground of a 1111 word
+    The RWLM NAND pull-downs were 2 um two-high, the width of two cell read
+    stacks. With four cells reading, RWLM of a 1111 word sat 37.8 mV above
+    ground as SAE rose at ss, 0.55 V and 45.4 mV at sf, and each cell sank
+    a fraction of its current on a grounded word. The 1111 read of the
+    access bench brought 55.8 mV of differential to SAE at ss and 52.2 mV
+    at sf. The pull-downs are now 4 um, as wide as the four stacks, and the
+    WSE drivers are widened for the doubled gate load (20 um PMOS and 6 um
+    NMOS, fed by a 3 um NAND). RWLM then sits 19.2 mV up at ss and 23.9 mV
+    at sf, the differential rises to 68.9 and 123.0 mV, and read access at
+    ss falls from 38.76 to 34.69 ns (``signoff sim`` of access at ss and sf
+    on commit 447dd00, with and without the change). The replica ground is
+    unchanged, so SAE stays timed for a lone cell, and the own row
+    read_signal_ones holds the 1111 differential at ss and sf.
+
 4. Sense latch and read mux
 ===========================
 
@@ -420,6 +435,61 @@ its fix. Figures name the run that showed them.
     13.375 mV worst at ff and 4.125 mV at fs over three samples each; read
     access at ss was 38.76 ns and the half-select excursion at most
     4.35 mV.
+
+4.19 Latch inputs isolated at SAE (attempt 6)
+    Both latch inputs were put behind equal 1 um PMOS switches, opened by
+    ISO = OR(sa1, SAE) before SAE rose and closed after it fell, so that
+    the latch would decide on the charge held on its own input gates and
+    its kickback would stay inside it. In the trim bench at ss, 0.55 V
+    (sample 1, ngspice on the deck that ``signoff sim`` wrote, outside CI)
+    the held gates followed their own channel. ISO's rise lifted both from
+    0.508 to 0.585 V, SAE's rise then pulled both to 0.31 V as the tail and
+    the input drains fell, and the input pair, now below threshold, made no
+    decision while SAE was high. All four samples ended at code 0000 with
+    the raw search at its -64 mV edge. A held input needs a sampling
+    capacitor several times the input pair's gate capacitance (about
+    11 fF), and while the input tracks, that capacitor hangs on the read
+    bitline and divides the read signal. The switches were taken out. The
+    change's own review is listed in the design review, Section 4.
+
+4.20 Inputs restored during a slow decision (attempt 7)
+    PCH rose at the falling clock edge, while a decision near balance at ss
+    could stay open for another 18 to 20 ns. SREF was then restored through
+    the VREF switch, and in the trim bench the bitline through its own
+    switch, so both inputs moved along different paths in a read and in
+    calibration (DR22). PCH is now NOR(CLK, SAE), so it rises only after
+    SAE has fallen, and VREF is sampled in the rest of the low phase as
+    before. The word enables still end at the falling edge, so in the macro
+    a selected bitline starts its precharge while such a decision is open.
+    Only a read within a few mV of the trip point sees this.
+
+4.21 Floating trim plates (attempt 8)
+    The bottom plates of the trim groups that were out floated. Each time
+    their output fell they were pushed below ground, and over the cycles
+    they charged up through the switch junction (M4 of the design review),
+    so the trip point followed the last few decisions. Two PMOS in series
+    now pull each such plate to VDD while SAE is low. The plate then
+    follows its output down without going below ground. The pumped plates
+    had been giving part of the trim span. With the plates reset and the
+    1.45 um units the span at ss, 0.55 V fell from 45.25 to 34.5 mV, and
+    code 0 tripped at +44.1 mV where it had tripped beyond +256 mV
+    (``signoff sim`` of trimspan at ss on the working tree, outside CI).
+    Units of 1.7 um gave 41.4 mV, and the units are now 1.9 um square.
+
+4.22 Decisions near balance at ss
+    A trim bench transient at ss, 0.55 V with every node of the latch saved
+    (sample 2 with attempt 7, ngspice on the deck that ``signoff sim``
+    wrote) showed where the residual is known. Reads of -4.5 mV and
+    -21.7 mV decided in 23.5 and 9.5 ns, while reads of -5.6 to -9.7 mV
+    made no decision in the 27.7 ns that SAE was high. Both outputs stayed
+    near 0.34 and 0.19 V, where the cross-coupled PMOS run far below
+    threshold, and the SR latch kept the last Q. The controller's search
+    and the bench's own bisection take such a stale Q for a decision, so
+    a trip point is known only to within about 2.5 mV either side, and the
+    raw and residual figures land on bisection steps. A latch that
+    regenerates from this state within SAE at ss, 0 C needs stronger
+    cross-coupled devices at no more output capacitance, which the trim
+    span at ss leaves no room for.
 
 5. Simulation
 =============

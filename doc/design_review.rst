@@ -231,29 +231,41 @@ in the following table.
      - The word ground of a 1111 word is weaker than the four read stacks
        it sinks, and the replica does not copy it.
      - medium
-     - Open. The sizes are unchanged. The model bench solves the word
-       ground and simulates it: 37.1 mV in the model and 37.9 mV in the
-       read path at ss, 0.55 V, where each cell sinks about a third of its
-       grounded current (design notes, Section 7.2).
-     - ``model`` bench at every corner (``word_ground_mv`` and
-       ``simulated_ground_mv`` beside model_agreement); read_access at ss.
+     - The RWLM pull-downs are 4 um, as wide as the four stacks, with WSE
+       drivers for the doubled load. RWLM sits 19.2 mV up at ss against
+       37.8 mV, and a 1111 read brings 68.9 mV to SAE at ss and 123.0 mV
+       at sf against 55.8 and 52.2 mV (design notes, Section 3.4). The
+       replica ground is unchanged.
+     - The own row read_signal_ones (``access`` at ss and sf, at least
+       20 mV); the ``model`` bench's word ground at every corner.
    * - DR22
      - The latch inputs move while a slow decision is open at ss.
      - medium
-     - Open. No isolation switches yet.
-     - ``trim`` at ss (offset_calibrated, pending).
+     - PCH is NOR(CLK, SAE), so SREF and the trim bench's bitline are
+       restored only after SAE falls (design notes, Section 4.20). The
+       word enables still end at the falling edge.
+     - ``trim`` at ss (offset_calibrated).
    * - DR23
      - The floating nodes between the series write gates share charge with
        a cell of the other state when its WWL rises.
      - medium
-     - Open. No bench measures the disturb with mismatch at 85 C yet.
-     - None yet; hold_margin covers the idle cell only.
+     - Open. The writenode bench measures the disturb with the row
+       driver's edges: 74.0 mV at ff and 81.5 mV at fs, 0.75 V, 85 C (mean
+       plus 3 sigma of 200 samples), past hold_margin's 70 mV, while every
+       sample kept its state (design notes, Section 1.3). The mend, a
+       smaller shared write diffusion, is a change of the drawn cell and
+       was not made.
+     - The own rows write_node_disturb (pending) and write_node_state
+       (``writenode`` at ff and fs, 0.75 V, 200 samples).
    * - DR24
      - Calibration sees a 26 fF MIM where reads see the bitline.
      - medium
-     - Open, part of the calibrated offset miss.
-     - ``trim`` at ss and at ff and fs (offset_calibrated and
-       offset_calibrated_fast, pending).
+     - The trim bench's bitline is RBL0 of the extracted array, cut down to
+       the devices and capacitors on the four bitlines of a mux (28.7 fF
+       at ss against 27.9 fF in the whole array). The mux's own
+       calibration path still holds a 26 fF MIM.
+     - ``trim`` at ss, ff and fs (offset_calibrated and
+       offset_calibrated_fast).
    * - DR25
      - The cheaper solver setting neither holds nor saves on whole pattern
        runs.
@@ -440,3 +452,78 @@ flow and the logic bench's latch models were built.
      - The fault's half-select run on a patched copy (25.54 mV, outside
        CI). No whole CI run was made on the final commit.
 
+
+4. Review of the latch input isolation
+======================================
+
+Before the latch inputs were isolated at SAE, the change (the latch with
+its two PMOS switches, the controller's ISO and the wider word ground) was
+read by a reviewer who was given only the specification, the plan and the
+changed netlists, and who ran nothing. The trim bench was then run on the
+change at ss. Its findings are listed in the following table. The first
+row comes from that run and the others from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - I1
+     - A held input gate follows its own channel. At ss, 0.55 V ISO's rise
+       lifted both inputs from 0.508 to 0.585 V and SAE's rise pulled both
+       to 0.31 V, below the input pair's threshold, so no decision was
+       made and every search ended at code 0000.
+     - high
+     - The switches were taken out (design notes, Section 4.19). A held
+       input needs a sampling capacitor several times the pair's 11 fF of
+       gate, which would hang on the read bitline while it tracks.
+     - ``trim`` at ss on the change, four samples outside CI.
+   * - I2
+     - The 1 um switch at VREF has about 0.5 V of gate drive at ss, so
+       with the mux pass gate in series the held input would trail a
+       discharging bitline by an estimated 11 to 23 mV, a lag that
+       calibration, whose inputs are still, never sees.
+     - high
+     - Taken out with I1.
+     - None; no switch remains.
+   * - I3
+     - ISO falls two gates after SAE, before the latch reset ends, so the
+       reset kick still held on the inputs lands on SAIN and SREF, which
+       are restored along different paths in a read and in calibration.
+     - medium
+     - Taken out with I1. The same kick without isolation is restored by
+       PCH, which now waits for SAE to fall (DR22).
+     - ``trim`` at ss (offset_calibrated).
+   * - I4
+     - The held inputs would freeze kT/C noise of about 0.7 to 0.9 mV
+       differential, which a ``.noise`` run with the switches closed
+       misses.
+     - medium
+     - Taken out with I1.
+     - None; no switch remains.
+   * - I5
+     - The 4 um word ground still lifts RWLM about 18 mV under a 1111
+       word, while the replica ground is one 4 um device, so SAE stays
+       timed for a stronger bitline than a 1111 word has.
+     - medium
+     - None. The 1111 differential at SAE is 68.9 mV at ss and 123.0 mV at
+       sf (design notes, Section 3.4), and a replica built as the word's
+       NAND would delay SAE and read access by the same ratio.
+     - The own row read_signal_ones (``access`` at ss and sf).
+   * - I6
+     - Stale comments: the NAND still claimed 37 mV and the switch a 1 ns
+       track.
+     - low
+     - The NAND's comment gives the 19 mV of the access run; the switch
+       is gone.
+     - None.
+
+Read and found sound by the reviewer: the order of ISO and SAE on both
+edges, the switches' range at VDD and VREF, the held inputs' leakage at
+ff, 85 C, equal switches in calibration, the half-selected bitlines held
+by their precharge, the WSE edge with the doubled load, and the wider
+word ground's leakage, which goes to VSS and not to the array's VSSA.
