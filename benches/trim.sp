@@ -68,12 +68,12 @@ RDEC3  0      dec3   2k
 
 * Reads of the raw phase need DONE while the controller is still in reset,
 * so DONEI is the OR of a bench source and the controller's CAL_DONE.
-VRAW   raws   0      pwl(0 {vdd} 860n {vdd} 862n 0)
+VRAW   raws   0      pwl(0 {vdd} 960n {vdd} 962n 0)
 RRAW   raws   raw    2k
 XDONE  donei  raw    cal_done vdd 0 sg13g2_or2_1
 
 * reset released at 8 V/us after the raw phase
-VRST   rsts   0      pwl(0 0 860n 0 {860n+vdd/8e6} {vdd})
+VRST   rsts   0      pwl(0 0 960n 0 {960n+vdd/8e6} {vdd})
 RRST   rsts   rst_n  2k
 
 * ----------------------------------------------------------------------------
@@ -116,17 +116,17 @@ compose weights values 1 2 4 8
 * over 20 ns at ss to decide, so Q is taken late in the cycle. Q = 1 means
 * SAIN lies below the trip point.
 
-* Both searches end on a 0.25 mV interval. The raw range of +-32 mV holds
-* over five sigma of the raw spread (5.56 mV at ss), and the residual range
-* of +-16 mV holds every residual so far (worst 13.4 mV at ff), both from the
-* CI run of commit 33edf6a. A search whose reads all fall one way prints the
+* Both searches end on a 0.25 mV interval. The raw range of +-64 mV holds
+* the raw offsets at ff, where one sample lay beyond -32 mV, and the
+* residual range of +-32 mV holds half of the largest trim step at ff
+* (about 53 mV at 0.75 V). A search whose reads all fall one way prints the
 * edge of its range, which fails the row, rather than a value inside it.
 
 * ----------------------------------------------------------------------------
 * Raw offset, controller held in reset
 * ----------------------------------------------------------------------------
-* Eight halvings of +-32 mV in cycles 0 to 7
-let span = 0.032
+* Nine halvings of +-64 mV in cycles 0 to 8
+let span = 0.064
 let low = -span
 let high = span
 let middle = 0
@@ -135,7 +135,7 @@ let cycle = 0
 let stop_time = 140e-9
 stop when time > $&stop_time
 run
-while cycle < 8
+while cycle < 9
   let qend = v(q)[length(v(q)) - 1]
   if qend gt half
     let low = middle
@@ -143,7 +143,7 @@ while cycle < 8
     let high = middle
   end
   let middle = (low + high)/2
-  if cycle = 7
+  if cycle = 8
     let middle = 0
   end
   alter vdiff dc = $&middle
@@ -167,7 +167,7 @@ end
 * Wait for CAL_DONE, at most 30 cycles. The read of the next edge still sees
 * the settling bitline, so the search starts one cycle later.
 let done_cycle = 0
-while cycle < 39
+while cycle < 40
   if done_cycle = 0
     if v(cal_done)[length(v(q)) - 1] gt half
       let done_cycle = cycle
@@ -196,13 +196,13 @@ end
 * ----------------------------------------------------------------------------
 * Residual offset after the controller's search
 * ----------------------------------------------------------------------------
-* Seven halvings of +-16 mV
-let span = 0.016
+* Eight halvings of +-32 mV
+let span = 0.032
 let low = -span
 let high = span
 let middle = 0
 let step = 0
-while step < 7
+while step < 8
   delete all
   let cycle = cycle + 1
   let stop_time = stop_time + 100e-9
@@ -226,7 +226,7 @@ if low le -span
   let signed_residual = -1000*span
 end
 let residual_offset_mv = abs(signed_residual)
-let calibration_cycles = done_cycle - 8
+let calibration_cycles = done_cycle - 9
 print raw_offset_mv residual_offset_mv signed_residual code calibration_cycles
 quit
 .endc
