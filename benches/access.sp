@@ -36,7 +36,7 @@ Rpin_re  src_re  re  2k
 
 .control
 set num_threads=1
-save q0 q1 q2 q3 xdut.rwlm62 xdut.rwlm63 xdut.sae xdut.sain0 xdut.sain1 xdut.sain2 xdut.sain3 xdut.sref0 xdut.sref1 xdut.sref2 xdut.sref3 vdd
+save q0 q1 q2 q3 xdut.rwlm62 xdut.rwlm63 xdut.sae xdut.rbl3 xdut.rbl7 xdut.rbl11 xdut.rbl15 vref xdut.sain0 xdut.sain1 xdut.sain2 xdut.sain3 xdut.sref0 xdut.sref1 xdut.sref2 xdut.sref3 vdd
 run
 let half = v(vdd)[0]/2
 let late = 0.9*v(vdd)[0]
@@ -66,22 +66,19 @@ let delays[6] = fall_q2 - fall_zeros
 let delays[7] = fall_q3 - fall_zeros
 let read_access_ns = 1e9*vecmax(delays)
 
-* discharging bitline against the VREF sample as SAE rises on the read of
-* ones, worst bit
+* VREF against the discharging bitlines as SAE rises on the read of ones,
+* worst bit
 meas tran sae_ones when v(xdut.sae)=$&half rise=1 from=250n to=350n
-meas tran ones_sain0 find v(xdut.sain0) at=$&sae_ones
-meas tran ones_sain1 find v(xdut.sain1) at=$&sae_ones
-meas tran ones_sain2 find v(xdut.sain2) at=$&sae_ones
-meas tran ones_sain3 find v(xdut.sain3) at=$&sae_ones
-meas tran ones_sref0 find v(xdut.sref0) at=$&sae_ones
-meas tran ones_sref1 find v(xdut.sref1) at=$&sae_ones
-meas tran ones_sref2 find v(xdut.sref2) at=$&sae_ones
-meas tran ones_sref3 find v(xdut.sref3) at=$&sae_ones
+meas tran ones_vref find v(vref) at=$&sae_ones
+meas tran ones_rbl3 find v(xdut.rbl3) at=$&sae_ones
+meas tran ones_rbl7 find v(xdut.rbl7) at=$&sae_ones
+meas tran ones_rbl11 find v(xdut.rbl11) at=$&sae_ones
+meas tran ones_rbl15 find v(xdut.rbl15) at=$&sae_ones
 let signals = vector(4)*0
-let signals[0] = ones_sref0 - ones_sain0
-let signals[1] = ones_sref1 - ones_sain1
-let signals[2] = ones_sref2 - ones_sain2
-let signals[3] = ones_sref3 - ones_sain3
+let signals[0] = ones_vref - ones_rbl3
+let signals[1] = ones_vref - ones_rbl7
+let signals[2] = ones_vref - ones_rbl11
+let signals[3] = ones_vref - ones_rbl15
 let ones_differential_mv = 1e3*vecmin(signals)
 
 * bitline side just after SAE on the read of zeros, worst bit
