@@ -16,7 +16,7 @@
 * Control and predecode
 * ----------------------------------------------------------------------------
 Xctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
-+ AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE PCH WEN SAE
++ AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE CLKB WEN SAE
 + VDD VSS sirten_ctrl
 
 Xpredec AL0 AL1 AL2 AL3 WSL0 WSL1 WEL REL CAL CLK
@@ -97,12 +97,11 @@ Xwd3  DL3 WEN WBLD3 WBLBD3 VDD VSS sirten_writedrv
 * ----------------------------------------------------------------------------
 * Read muxes and latches
 * ----------------------------------------------------------------------------
-* VREF is sampled and SAIN precharged while PCH is high, in the low phase
-* once SAE has fallen
-Xmux0 RBL0  RBL1  RBL2  RBL3  RSEL0 RSEL1 RSEL2 RSEL3 PCH  CAL VREF SAIN0 SREF0 VDD VSS sirten_readmux
-Xmux1 RBL4  RBL5  RBL6  RBL7  RSEL0 RSEL1 RSEL2 RSEL3 PCH  CAL VREF SAIN1 SREF1 VDD VSS sirten_readmux
-Xmux2 RBL8  RBL9  RBL10 RBL11 RSEL0 RSEL1 RSEL2 RSEL3 PCH  CAL VREF SAIN2 SREF2 VDD VSS sirten_readmux
-Xmux3 RBL12 RBL13 RBL14 RBL15 RSEL0 RSEL1 RSEL2 RSEL3 PCH  CAL VREF SAIN3 SREF3 VDD VSS sirten_readmux
+* PCH is CLKB, so VREF is sampled and SAIN precharged in the low phase
+Xmux0 RBL0  RBL1  RBL2  RBL3  RSEL0 RSEL1 RSEL2 RSEL3 CLKB CAL VREF SAIN0 SREF0 VDD VSS sirten_readmux
+Xmux1 RBL4  RBL5  RBL6  RBL7  RSEL0 RSEL1 RSEL2 RSEL3 CLKB CAL VREF SAIN1 SREF1 VDD VSS sirten_readmux
+Xmux2 RBL8  RBL9  RBL10 RBL11 RSEL0 RSEL1 RSEL2 RSEL3 CLKB CAL VREF SAIN2 SREF2 VDD VSS sirten_readmux
+Xmux3 RBL12 RBL13 RBL14 RBL15 RSEL0 RSEL1 RSEL2 RSEL3 CLKB CAL VREF SAIN3 SREF3 VDD VSS sirten_readmux
 
 Xsa0  SAIN0 SREF0 SAE TRIM0  TRIM1  TRIM2  TRIM3  CAL Q0 VDD VSS sirten_latch
 Xsa1  SAIN1 SREF1 SAE TRIM4  TRIM5  TRIM6  TRIM7  CAL Q1 VDD VSS sirten_latch
@@ -113,7 +112,7 @@ Xsa3  SAIN3 SREF3 SAE TRIM12 TRIM13 TRIM14 TRIM15 CAL Q3 VDD VSS sirten_latch
 * Estimated wire loads of the periphery
 * ----------------------------------------------------------------------------
 * 0.2 fF/um of Metal2 over an array about 60 um square
-Cw_pch   PCH   VSS 15f
+Cw_clkb  CLKB  VSS 15f
 Cw_sae   SAE   VSS 12f
 Cw_wen   WEN   VSS 10f
 Cw_cal   CAL   VSS 12f

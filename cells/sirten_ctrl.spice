@@ -29,23 +29,15 @@ XPT2 x    G    QB   VDD  sg13_lv_pmos w=0.3u  l=0.13u
 .ends
 
 .subckt sirten_ctrl CLK A0 A1 A2 A3 WS0 WS1 D0 D1 D2 D3 WE RE CALI DONEI
-+ AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE PCH WEN SAE
++ AL0 AL1 AL2 AL3 WSL0 WSL1 DL0 DL1 DL2 DL3 WEL REL CAL CAL_DONE CLKB WEN SAE
 + VDD VSS
 
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------
-* PCH = NOR(CLK, SAE) samples VREF in the read muxes. It waits for SAE to
-* fall, so neither latch input is restored while a slow decision near
-* balance is still open at ss.
-XPCB pcp  CLK  VDD  VDD  sg13_lv_pmos w=8u    l=0.13u   $ two-high, four mux switches and wire
-XPCS PCH  SAE  pcp  VDD  sg13_lv_pmos w=8u    l=0.13u
-XNCB PCH  CLK  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-XNCS PCH  SAE  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
-
-* CLKB starts the latch reopen delay
-XPCI CLKB CLK  VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u
-XNCI CLKB CLK  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u
+* CLKB samples VREF in the read muxes and starts the latch reopen delay
+XPCB CLKB CLK  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u   $ four mux switches and wire
+XNCB CLKB CLK  VSS  VSS  sg13_lv_nmos w=2u    l=0.13u
 
 * Delayed clock for the latch reopen, so the latches stay shut until WCOL,
 * WEN and the word enables have returned after the falling edge (about 5 ns

@@ -104,16 +104,27 @@ its fix. Figures name the run that showed them.
     The RWLM NAND pull-downs were 2 um two-high, the width of two cell read
     stacks. With four cells reading, RWLM of a 1111 word sat 37.8 mV above
     ground as SAE rose at ss, 0.55 V and 45.4 mV at sf, and each cell sank
-    a fraction of its current on a grounded word. The 1111 read of the
-    access bench brought 55.8 mV of differential to SAE at ss and 52.2 mV
-    at sf. The pull-downs are now 4 um, as wide as the four stacks, and the
-    WSE drivers are widened for the doubled gate load (20 um PMOS and 6 um
-    NMOS, fed by a 3 um NAND). RWLM then sits 19.2 mV up at ss and 23.9 mV
-    at sf, the differential rises to 68.9 and 123.0 mV, and read access at
-    ss falls from 38.76 to 34.69 ns (``signoff sim`` of access at ss and sf
-    on commit 447dd00, with and without the change). The replica ground is
-    unchanged, so SAE stays timed for a lone cell, and the own row
-    read_signal_ones holds the 1111 differential at ss and sf.
+    a third to a half of its current on a grounded word. The pull-downs
+    are now 4 um, as wide as the four stacks, and the WSE drivers are
+    widened for the doubled gate load (20 um PMOS and 6 um NMOS, fed by a
+    3 um NAND). RWLM then sits 19.2 mV up at ss and 23.9 mV at sf. The
+    following table gives the access bench's 1111 read before and after
+    (``signoff sim`` of access at ss and sf on the netlists of commits
+    447dd00 and 922bf94, both with the bitline measure of commit 922bf94).
+    The later figures also carry the latch changes of Sections 4.20 and
+    4.21.
+
+    ===============================================  ==========  ==========
+    Figure                                           2 um        4 um
+    ===============================================  ==========  ==========
+    VREF minus the bitline at SAE, ss (mV)           101.4       219.5
+    VREF minus the bitline at SAE, sf (mV)           53.6        189.9
+    read access, ss (ns)                             38.76       37.55
+    ===============================================  ==========  ==========
+
+    The replica ground is unchanged, so SAE stays timed for a lone cell,
+    and the own row read_signal_ones holds the 1111 differential at ss
+    and sf.
 
 4. Sense latch and read mux
 ===========================
@@ -474,7 +485,11 @@ its fix. Figures name the run that showed them.
     1.45 um units the span at ss, 0.55 V fell from 45.25 to 34.5 mV, and
     code 0 tripped at +44.1 mV where it had tripped beyond +256 mV
     (``signoff sim`` of trimspan at ss on the working tree, outside CI).
-    Units of 1.7 um gave 41.4 mV, and the units are now 1.9 um square.
+    Units of 1.7 um gave 41.4 mV. The units are now 1.9 um square, which
+    gave 46.9 mV at ss, 0.55 V and 42.9 mV at ss with the kit's best-case
+    resistor and capacitor corner (``signoff sim`` of trimspan at ss and
+    at that crossing's configuration, outside CI). Around the mid code the
+    step at ss is 6.75 mV (codes 7 and 8).
 
 4.22 Decisions near balance at ss
     A trim bench transient at ss, 0.55 V with every node of the latch saved
@@ -490,6 +505,40 @@ its fix. Figures name the run that showed them.
     regenerates from this state within SAE at ss, 0 C needs stronger
     cross-coupled devices at no more output capacitance, which the trim
     span at ss leaves no room for.
+
+4.23 Trim bench on the extracted bitline
+    The trim bench held its read bitline on a 26 fF MIM, while RBL0 of the
+    extracted array is 27.9 fF at ss and 16.1 fF at ff with the drains of
+    its 16 read ports (DR24). The whole array would make each sample about
+    seven times dearer (the first 10 cycles took 347.9 s against 46.8 s),
+    so ``scripts/cut_bitline.py`` cuts from the array's extraction the 128
+    devices and 1,287 capacitors on the four bitlines of a mux and ties
+    every other net to its idle level. RBL0 then carries 28.7 fF at ss. The
+    searches end on 0.25 mV intervals over +-64 mV (raw) and +-32 mV
+    (residual), and a sample costs about 140 s of CPU time (scratch runs
+    of the deck that ``signoff sim`` wrote, at ss). Note that the mismatch
+    draw follows the order of the devices in the netlist, so a sample of
+    this bench is not the same draw as the sample of that number before.
+
+4.24 Calibrated offset with attempts 7 and 8
+    With PCH held while SAE is high, the trim plates reset, the 1.9 um
+    units and the extracted bitline, the trim bench at ss, 0.55 V gave a
+    worst residual of 8.125 mV over 40 samples, with 2 of 40 above 5 mV, a
+    median of 0.125 mV and a raw sigma of 5.21 mV (``signoff sim
+    signoff/sirten.toml trim``, commit 268a173, outside CI). Both misses
+    are searches that ended one code from the nearest: sample 22 kept code
+    8 with a raw offset of -7.9 mV, and sample 37 ended at code 7 with
+    -16.1 mV. The other 38 residuals are at most 3.9 mV. The best figure
+    over 40 samples stays the 7.875 mV of Section 4.18, so the row stays
+    open after eight attempts. What is left is the search's own errors
+    near balance (Section 4.22).
+
+    At ff, 0.75 V the residuals of the three samples were 16.9, 7.1 and
+    6.1 mV, and at fs, 0.55 V 6.4, 1.1 and 1.9 mV (``signoff sim`` of trim
+    at ff and fs, three samples, commit bbfd068 with the wider searches;
+    sample 1 at ff lay beyond the narrower residual range of commit
+    268a173). Sample 1 at ff had a raw offset of -39.9 mV and ended at
+    code 7, so its search missed by more than a step there.
 
 5. Simulation
 =============

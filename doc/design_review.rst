@@ -233,9 +233,9 @@ in the following table.
      - medium
      - The RWLM pull-downs are 4 um, as wide as the four stacks, with WSE
        drivers for the doubled load. RWLM sits 19.2 mV up at ss against
-       37.8 mV, and a 1111 read brings 68.9 mV to SAE at ss and 123.0 mV
-       at sf against 55.8 and 52.2 mV (design notes, Section 3.4). The
-       replica ground is unchanged.
+       37.8 mV, and a 1111 read leaves the bitline 219.5 mV below VREF at
+       SAE at ss and 189.9 mV at sf, against 101.4 and 53.6 mV (design
+       notes, Section 3.4). The replica ground is unchanged.
      - The own row read_signal_ones (``access`` at ss and sf, at least
        20 mV); the ``model`` bench's word ground at every corner.
    * - DR22
@@ -436,10 +436,13 @@ flow and the logic bench's latch models were built.
        to +0.20 V over 14 cycles at ss), so a read 4 mV from the trip
        point repeated its previous decision up to three times.
      - medium
-     - Open. Seen in probe runs of the model's four-latch deck only; it
-       adds to the calibrated offset miss (design notes, Section 4.13).
-     - ``trim`` at ss (offset_calibrated, pending); the model's
-       four-latch run prints each residual.
+     - Two series PMOS pull each plate of a group that is out to VDD
+       while SAE is low, so it follows its output down without going below
+       ground. The pumped plates had given part of the trim span, and the
+       units grew from 1.45 to 1.9 um to keep it (design notes, Section
+       4.21).
+     - ``trimspan`` at every point (trim_span); ``trim`` at ss
+       (offset_calibrated, pending).
    * - M5
      - With a fourth planted fault signoff gives each fault two cores, and
        ``rwlm_ignores_word`` reran its ten half-select runs two at a time,
@@ -510,8 +513,8 @@ row comes from that run and the others from the reading.
        word, while the replica ground is one 4 um device, so SAE stays
        timed for a stronger bitline than a 1111 word has.
      - medium
-     - None. The 1111 differential at SAE is 68.9 mV at ss and 123.0 mV at
-       sf (design notes, Section 3.4), and a replica built as the word's
+     - None. The 1111 differential at SAE is 219.5 mV at ss and 189.9 mV
+       at sf (design notes, Section 3.4), and a replica built as the word's
        NAND would delay SAE and read access by the same ratio.
      - The own row read_signal_ones (``access`` at ss and sf).
    * - I6

@@ -36,7 +36,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 ## 2. Results
 
-The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim and trimspan benches hold one latch and one read mux as schematics and no array. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
+The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
 Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, with an empty HOME. It exited 0 after 7,734 s of wall time and 634.7 CPU minutes (37,933 s user and 147 s system, 8 cores); its spec group took 4,186 s and its faults group 3,370 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access), `crossed_trim_wires` (trim_wiring) and `rwlm_ignores_word` (half_select). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. That run was past CI's 7,200 s, because with four faults signoff gives each two cores and `rwlm_ignores_word` reran ten half-select runs of about 10 minutes two at a time. The next commit aims that fault at one point, half-select at tt, 0.75 V (design notes, Section 7.10). That change was checked by `signoff validate`, by the fault's own half-select run on a patched copy (25.54 mV against a limit of 10 mV, outside CI), by `signoff run --only =spec --items=half_select_tt_high` on a clean clone (the row met, 4.35 mV, as in CI), and by the drawn-block configurations and `make test` on a clean clone of the final commit (both SIGNOFF PASS, 196 tests passed); no whole `.ci/run` was made on it, and its faults group is estimated at about 16 minutes, set by the 15-minute offsets run of `crossed_trim_wires`. The commits after that change only the documents and the pending list's reasons. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
@@ -108,5 +108,5 @@ The sources are laid out as in the following table.
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | the KLayout scripts of the cell, the array and their plots |
 | `flow/` | the ORFS configuration, constraints, track and global routing settings of the controller (`make flow`) |
-| `scripts/` | the array netlist generator, the flow's report reader, and the crossings runner (`make crossings`) and datasheet plots (`plots.py`), both outside CI |
+| `scripts/` | the array netlist generator, the trim bench's bitline cut (`cut_bitline.py`, run by `make`), the flow's report reader, and the crossings runner (`make crossings`) and datasheet plots (`plots.py`), both outside CI |
 | `doc/` | the datasheet, the design review table, the design notes, the crossings table (`make crossings`), the layout plots and the datasheet plots made by `scripts/plots.py` |
