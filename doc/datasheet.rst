@@ -374,8 +374,11 @@ on the replica; SREF holds the sampled VREF until the latch's kickback.
 ==============
 
 Each latch's trim adds capacitance to one of its two internal nodes
-through four binary-weighted MIM units (codes 0 to 15, mid code 1000).
-A higher code lowers the latch's trip point. After reset release the
+through four binary-weighted groups of 1.9 um MIM units (codes 0 to 15,
+mid code 1000). A higher code lowers the latch's trip point. The bottom
+plate of a group that is in is grounded by an NMOS, and that of a group
+that is out is pulled to VDD while SAE is low, so it follows its node down
+in a decision and the trip point does not depend on earlier decisions. After reset release the
 controller waits two cycles in its synchroniser, spends one cycle for CAL
 to reach the analog side, and then searches the four latches in parallel,
 MSB first. Each trial code is held for one cycle before its decision is

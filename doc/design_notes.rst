@@ -110,16 +110,15 @@ its fix. Figures name the run that showed them.
     3 um NAND). RWLM then sits 19.2 mV up at ss and 23.9 mV at sf. The
     following table gives the access bench's 1111 read before and after
     (``signoff sim`` of access at ss and sf on the netlists of commits
-    447dd00 and 922bf94, both with the bitline measure of commit 922bf94).
-    The later figures also carry the latch changes of Sections 4.20 and
-    4.21.
+    447dd00 and 510f2b9, both with the bitline measure of commit 510f2b9).
+    The later figures also carry the trim changes of Section 4.21.
 
     ===============================================  ==========  ==========
     Figure                                           2 um        4 um
     ===============================================  ==========  ==========
-    VREF minus the bitline at SAE, ss (mV)           101.4       219.5
-    VREF minus the bitline at SAE, sf (mV)           53.6        189.9
-    read access, ss (ns)                             38.76       37.55
+    VREF minus the bitline at SAE, ss (mV)           101.4       212.2
+    VREF minus the bitline at SAE, sf (mV)           53.6        189.0
+    read access, ss (ns)                             38.76       36.99
     ===============================================  ==========  ==========
 
     The replica ground is unchanged, so SAE stays timed for a lone cell,
@@ -464,15 +463,21 @@ its fix. Figures name the run that showed them.
     change's own review is listed in the design review, Section 4.
 
 4.20 Inputs restored during a slow decision (attempt 7)
-    PCH rose at the falling clock edge, while a decision near balance at ss
-    could stay open for another 18 to 20 ns. SREF was then restored through
+    PCH rises at the falling clock edge, while a decision near balance at
+    ss can stay open for another 18 to 20 ns. SREF is then restored through
     the VREF switch, and in the trim bench the bitline through its own
-    switch, so both inputs moved along different paths in a read and in
-    calibration (DR22). PCH is now NOR(CLK, SAE), so it rises only after
-    SAE has fallen, and VREF is sampled in the rest of the low phase as
-    before. The word enables still end at the falling edge, so in the macro
-    a selected bitline starts its precharge while such a decision is open.
-    Only a read within a few mV of the trip point sees this.
+    switch, so both inputs move along different paths in a read and in
+    calibration (DR22). PCH was made NOR(CLK, SAE), so that it rose only
+    after SAE fell, and the latch reopen delay took a small inverter of its
+    own. The trim bench at ss then gave 8.125 mV worst over 40 samples with
+    attempt 8 (Section 4.24), but the half-selected bitlines moved 23.0 mV
+    at ff, 0.75 V against the limit of 10 mV (``signoff sim`` of
+    halfselect at every point, commit bbfd068). Taking back one change at a
+    time at ff, 0.75 V gave 23.6 mV with the old word ground, 23.7 mV with
+    the old latch and 7.7 mV with the old controller (``signoff sim`` of
+    halfselect at ff, 0.75 V on copies of commit 922bf94, outside CI). The
+    precharge hold was taken back. Which edge of the new timing lifted the
+    half-selected bitlines was not traced.
 
 4.21 Floating trim plates (attempt 8)
     The bottom plates of the trim groups that were out floated. Each time
@@ -492,8 +497,8 @@ its fix. Figures name the run that showed them.
     step at ss is 6.75 mV (codes 7 and 8).
 
 4.22 Decisions near balance at ss
-    A trim bench transient at ss, 0.55 V with every node of the latch saved
-    (sample 2 with attempt 7, ngspice on the deck that ``signoff sim``
+    A trim bench transient at ss, 0.55 V with the latch's inputs and
+    outputs saved (sample 2 with attempt 7, ngspice on the deck that ``signoff sim``
     wrote) showed where the residual is known. Reads of -4.5 mV and
     -21.7 mV decided in 23.5 and 9.5 ns, while reads of -5.6 to -9.7 mV
     made no decision in the 27.7 ns that SAE was high. Both outputs stayed
@@ -520,25 +525,27 @@ its fix. Figures name the run that showed them.
     draw follows the order of the devices in the netlist, so a sample of
     this bench is not the same draw as the sample of that number before.
 
-4.24 Calibrated offset with attempts 7 and 8
-    With PCH held while SAE is high, the trim plates reset, the 1.9 um
-    units and the extracted bitline, the trim bench at ss, 0.55 V gave a
-    worst residual of 8.125 mV over 40 samples, with 2 of 40 above 5 mV, a
-    median of 0.125 mV and a raw sigma of 5.21 mV (``signoff sim
-    signoff/sirten.toml trim``, commit 268a173, outside CI). Both misses
-    are searches that ended one code from the nearest: sample 22 kept code
-    8 with a raw offset of -7.9 mV, and sample 37 ended at code 7 with
-    -16.1 mV. The other 38 residuals are at most 3.9 mV. The best figure
-    over 40 samples stays the 7.875 mV of Section 4.18, so the row stays
-    open after eight attempts. What is left is the search's own errors
-    near balance (Section 4.22).
+4.24 Calibrated offset after attempts 6 to 8
+    The netlist that stands has the trim plates reset, the 1.9 um units and
+    the extracted bitline, with PCH at the falling edge as before. The trim
+    bench at ss, 0.55 V gave a worst residual of 7.875 mV over 40 samples,
+    with 3 of 40 above 5 mV, a median of 0.625 mV and a raw sigma of
+    5.47 mV (``signoff sim signoff/sirten.toml trim``, commit 510f2b9,
+    outside CI). All three misses are searches that ended one code from
+    the nearest: samples 1 and 5 ended at code 7 with raw offsets of -14.1
+    and -15.9 mV, and sample 10 kept code 8 with -7.9 mV. The other 37
+    residuals are at most 3.9 mV. With PCH also held until SAE fell
+    (attempt 7, commit 268a173) the same bench gave 8.125 mV worst, with 2
+    of 40 above 5 mV (samples 22 and 37, again one code off) and 38 at
+    most 3.9 mV. What is left is the search's own errors near balance
+    (Section 4.22), and the row stays open after eight attempts with
+    7.875 mV as its best figure.
 
-    At ff, 0.75 V the residuals of the three samples were 16.9, 7.1 and
-    6.1 mV, and at fs, 0.55 V 6.4, 1.1 and 1.9 mV (``signoff sim`` of trim
-    at ff and fs, three samples, commit bbfd068 with the wider searches;
-    sample 1 at ff lay beyond the narrower residual range of commit
-    268a173). Sample 1 at ff had a raw offset of -39.9 mV and ended at
-    code 7, so its search missed by more than a step there.
+    At ff, 0.75 V the residuals of the three samples were 26.4, 7.4 and
+    5.9 mV, and at fs, 0.55 V 4.4, 0.4 and 1.9 mV (same run). Every search
+    at ff ended at the code nearest the raw offset. Sample 1 there had a
+    raw offset of -32.9 mV at code 8 and +26.4 mV at code 7, a step of
+    59.3 mV, so half a step exceeds 5 mV (Section 4.14).
 
 5. Simulation
 =============

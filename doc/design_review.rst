@@ -233,18 +233,18 @@ in the following table.
      - medium
      - The RWLM pull-downs are 4 um, as wide as the four stacks, with WSE
        drivers for the doubled load. RWLM sits 19.2 mV up at ss against
-       37.8 mV, and a 1111 read leaves the bitline 219.5 mV below VREF at
-       SAE at ss and 189.9 mV at sf, against 101.4 and 53.6 mV (design
+       37.8 mV, and a 1111 read leaves the bitline 212.2 mV below VREF at
+       SAE at ss and 189.0 mV at sf, against 101.4 and 53.6 mV (design
        notes, Section 3.4). The replica ground is unchanged.
      - The own row read_signal_ones (``access`` at ss and sf, at least
        20 mV); the ``model`` bench's word ground at every corner.
    * - DR22
      - The latch inputs move while a slow decision is open at ss.
      - medium
-     - PCH is NOR(CLK, SAE), so SREF and the trim bench's bitline are
-       restored only after SAE falls (design notes, Section 4.20). The
-       word enables still end at the falling edge.
-     - ``trim`` at ss (offset_calibrated).
+     - Open. PCH held until SAE fell (design notes, Section 4.20) moved
+       the half-selected bitlines 23.0 mV at ff, 0.75 V and was taken
+       back.
+     - ``trim`` at ss (offset_calibrated, pending).
    * - DR23
      - The floating nodes between the series write gates share charge with
        a cell of the other state when its WWL rises.
@@ -498,9 +498,9 @@ row comes from that run and the others from the reading.
        reset kick still held on the inputs lands on SAIN and SREF, which
        are restored along different paths in a read and in calibration.
      - medium
-     - Taken out with I1. The same kick without isolation is restored by
-       PCH, which now waits for SAE to fall (DR22).
-     - ``trim`` at ss (offset_calibrated).
+     - Taken out with I1. Without isolation the same kick lands on SAIN
+       and SREF as before (DR22, open).
+     - ``trim`` at ss (offset_calibrated, pending).
    * - I4
      - The held inputs would freeze kT/C noise of about 0.7 to 0.9 mV
        differential, which a ``.noise`` run with the switches closed
@@ -513,7 +513,7 @@ row comes from that run and the others from the reading.
        word, while the replica ground is one 4 um device, so SAE stays
        timed for a stronger bitline than a 1111 word has.
      - medium
-     - None. The 1111 differential at SAE is 219.5 mV at ss and 189.9 mV
+     - None. The 1111 differential at SAE is 212.2 mV at ss and 189.0 mV
        at sf (design notes, Section 3.4), and a replica built as the word's
        NAND would delay SAE and read access by the same ratio.
      - The own row read_signal_ones (``access`` at ss and sf).
