@@ -145,7 +145,7 @@ slow corner (ss, 0.55 V, 0 C).
      - 2 ns
      - inputs may then change until the next rising edge
    * - read access, RWLM fall to valid Q
-     - 38.76 ns
+     - 36.99 ns
      - ``access`` bench, extracted array (Section 4)
    * - calibration, reset release to CAL_DONE
      - 11 cycles
@@ -214,12 +214,12 @@ the following table, with the worst figure over the points named.
      - Bench and netlist
    * - read_access
      - at most 50 ns
-     - 38.76 ns
+     - 36.99 ns
      - ss, 0.55 V, 0 C
      - ``access``, extracted array
    * - half_select
      - at most 10 mV
-     - 4.35 mV (tt, 0.75 V); 0.83 mV and up at the other points
+     - 7.99 mV (fs, 0.75 V); 0.85 mV and up at the other points
      - every corner, 0.55 and 0.75 V
      - ``halfselect``, extracted array
    * - hold_margin
@@ -239,24 +239,24 @@ the following table, with the worst figure over the points named.
      - ``standby``, extracted array
    * - active_current
      - at most 50 uA
-     - 9.21 uA
+     - 10.58 uA
      - tt, 0.6 V, 27 C
      - ``active``, extracted array
    * - trim_span
      - at least 40 mV
-     - 45.25 mV (ss, 0.55 V)
+     - 46.5 mV (ss, 0.55 V)
      - every corner, 0.55 and 0.75 V
      - ``trimspan``, schematic latch and mux
    * - offset_calibrated
      - at most 5 mV
      - 7.875 mV, not met
      - ss, 0.55 V, 40 samples
-     - ``trim``, schematic latch and mux
+     - ``trim``, schematic latch and mux, bitlines cut from the extracted array
    * - offset_raw (reported)
      - none
-     - sigma 5.56 mV
+     - sigma 5.47 mV
      - ss, 0.55 V, 40 samples
-     - ``trim``, schematic latch and mux
+     - ``trim``, schematic latch and mux, bitlines cut from the extracted array
    * - function_tt
      - 0 bit errors
      - 0 of 32 bits
@@ -269,12 +269,12 @@ the following table, with the worst figure over the points named.
      - ``pattern``, whole macro, extracted array
    * - model_agreement
      - at most 15%
-     - 14.4% (ff)
+     - 8.2% (fs)
      - every corner, 0.55 V
      - ``model``, model against extracted read path
    * - fail_probability (stretch)
      - below 1e-6
-     - 3.3e-10
+     - 5.3e-314
      - ss, 0.55 V
      - ``model``, model
    * - cell_hold_current (reported)
@@ -282,6 +282,22 @@ the following table, with the worst figure over the points named.
      - 2.9 pA (ss) to 385 pA (ff, 85 C)
      - every corner, 0.55 V
      - ``model``, extracted cell, median of 100
+   * - read_signal_ones (own)
+     - at least 20 mV
+     - 189.0 mV (sf); 212.2 mV at ss
+     - ss and sf, 0.55 V
+     - ``access``, extracted array, VREF minus the bitline at SAE on a
+       1111 read
+   * - write_node_disturb (own)
+     - at most 70 mV
+     - 81.5 mV (fs), not met; 74.0 mV at ff
+     - ff and fs, 0.75 V, 85 C, 200 samples, mean plus 3 sigma
+     - ``writenode``, extracted cell
+   * - write_node_state (own)
+     - every sample keeps its state
+     - 400 of 400
+     - ff and fs, 0.75 V, 85 C, 200 samples
+     - ``writenode``, extracted cell
    * - read_current (own)
      - at least 0.5 uA
      - 1.118 uA
@@ -308,29 +324,29 @@ table, from the same CI run. The margins are the mean less 3 sigma over
      - sf
      - fs
    * - half_select, 0.55 V (mV)
-     - 1.97
-     - 0.83
-     - 2.87
-     - 1.05
-     - 2.39
+     - 1.98
+     - 0.85
+     - 2.84
+     - 1.10
+     - 2.41
    * - half_select, 0.75 V (mV)
-     - 4.35
-     - 3.40
-     - 3.95
-     - 4.15
-     - 4.06
+     - 4.34
+     - 3.50
+     - 7.70
+     - 4.14
+     - 7.99
    * - trim_span, 0.55 V (mV)
-     - 76.00
-     - 45.25
-     - 125.38
-     - 63.12
-     - 106.75
+     - 82.62
+     - 46.50
+     - 147.38
+     - 67.88
+     - 126.38
    * - trim_span, 0.75 V (mV)
-     - 157.12
-     - 114.12
-     - 201.75
-     - 144.00
-     - 182.75
+     - 173.62
+     - 121.88
+     - 243.25
+     - 156.50
+     - 218.75
    * - hold_margin, mean - 3 sigma (mV)
      - 212.8
      - 222.5
@@ -344,11 +360,11 @@ table, from the same CI run. The margins are the mean less 3 sigma over
      - 72.5
      - 216.1
    * - model_agreement (%)
-     - 10.1
-     - 10.8
-     - 14.4
-     - 9.1
-     - 7.8
+     - 0.7
+     - 1.0
+     - 6.9
+     - 2.1
+     - 8.2
    * - cell_hold_current (pA)
      - 7.18
      - 2.9
@@ -391,7 +407,7 @@ zero. CAL_DONE rises 11 cycles after reset release.
 The trim transfer of one latch at ss, 0.55 V is plotted below (``trimspan``
 bench, schematic latch and mux, trip points at codes 0, 7, 8 and 15). The
 transfer is monotonic but not symmetric at ss: codes 0 to 7 move the trip
-point about 12.6 mV per code and codes 8 to 15 about 6 mV.
+point about 12.7 mV per code and codes 8 to 15 about 6.1 mV.
 
 .. image:: trim_transfer.png
    :width: 60%
@@ -407,9 +423,10 @@ specification's row at ss.
    * - Figure
      - Value
    * - calibrated offset at ss, 0.55 V, worst of 40 samples
-     - 7.875 mV (limit 5 mV, not met; ``trim`` bench)
+     - 7.875 mV, 3 of 40 above 5 mV, median 0.625 mV (limit 5 mV, not
+       met; ``trim`` bench)
    * - raw offset at ss, 0.55 V, sigma of 40 samples
-     - 5.56 mV (``trim`` bench)
+     - 5.47 mV (``trim`` bench)
    * - residual rms of four latches, ``model`` bench
      - 6.20 mV (tt), 1.94 mV (ss), 8.21 mV (ff), 3.56 mV (sf), 7.23 mV (fs)
    * - calibration time
@@ -580,9 +597,8 @@ The model and the extracted read path are compared at every corner at
 0.55 V (the ``ff`` corner there is fast MOS at 85 C). D1 is the far
 column's bitline read through a 1111 word and D0 a holding bitline, each
 against VREF at SAE. The error is the larger of the two, against the read
-path's figure. The figures come from ``signoff sim`` of the ``model`` bench
-at each corner on commit 6f4148a, and the clean-clone CI run of commit
-33edf6a gave the same figures to the last digit printed.
+path's figure. The figures come from the clean-clone CI run of commit
+b33c5cb.
 
 .. list-table::
    :header-rows: 1
@@ -607,17 +623,17 @@ at each corner on commit 6f4148a, and the clean-clone CI run of commit
      - 0.139
      - 0.075
    * - k_t
-     - 0.714
-     - 0.774
-     - 0.750
-     - 0.738
-     - 0.716
+     - 0.825
+     - 0.888
+     - 0.822
+     - 0.886
+     - 0.785
    * - C (fF)
-     - 40.7
-     - 38.6
-     - 43.7
-     - 42.1
-     - 40.4
+     - 40.1
+     - 38.2
+     - 42.6
+     - 41.6
+     - 39.6
    * - V_k (mV)
      - 11.2
      - 11.8
@@ -625,23 +641,23 @@ at each corner on commit 6f4148a, and the clean-clone CI run of commit
      - 11.2
      - 10.7
    * - g, model (mV)
-     - 54.7
-     - 37.1
-     - 79.1
-     - 43.4
-     - 72.1
+     - 33.6
+     - 21.8
+     - 49.8
+     - 26.1
+     - 45.1
    * - g, read path (mV)
-     - 55.6
-     - 37.9
-     - 76.4
-     - 45.4
-     - 67.4
+     - 29.9
+     - 19.1
+     - 43.4
+     - 23.8
+     - 36.5
    * - t_s (ns)
-     - 5.50
-     - 22.14
-     - 1.84
-     - 9.29
-     - 3.27
+     - 5.90
+     - 20.17
+     - 2.10
+     - 10.97
+     - 3.28
    * - I_leak (pA)
      - 15.6
      - 0.676
@@ -649,29 +665,29 @@ at each corner on commit 6f4148a, and the clean-clone CI run of commit
      - 1.25
      - 483
    * - residual rms (mV)
-     - 6.20
-     - 1.94
-     - 8.21
-     - 3.56
-     - 7.23
+     - 5.40
+     - 0.12
+     - 14.19
+     - 4.46
+     - 8.94
    * - noise, estimate (mV)
-     - 0.60
-     - 0.35
-     - 1.02
-     - 0.43
-     - 0.92
+     - 0.54
+     - 0.30
+     - 0.95
+     - 0.38
+     - 0.85
    * - D1, model (mV)
-     - -88.7
-     - -112.4
-     - -87.8
-     - -58.4
-     - -133.7
+     - -203.9
+     - -210.1
+     - -198.1
+     - -185.0
+     - -240.7
    * - D1, read path (mV)
-     - -80.5
-     - -101.4
-     - -76.7
-     - -53.6
-     - -124.1
+     - -204.4
+     - -212.2
+     - -185.4
+     - -189.0
+     - -228.5
    * - D0, model (mV)
      - 61.2
      - 61.8
@@ -679,42 +695,45 @@ at each corner on commit 6f4148a, and the clean-clone CI run of commit
      - 61.2
      - 60.7
    * - D0, read path (mV)
-     - 62.2
-     - 63.0
-     - 59.1
-     - 62.7
-     - 58.7
+     - 61.6
+     - 62.4
+     - 57.6
+     - 62.4
+     - 56.1
    * - error (%)
-     - 10.1
-     - 10.8
-     - 14.4
-     - 9.1
-     - 7.8
+     - 0.7
+     - 1.0
+     - 6.9
+     - 2.1
+     - 8.2
    * - D1 of a 4.75 sigma weak cell (mV)
-     - -31.6
-     - -18.0
-     - -48.7
-     - -1.7
-     - -77.5
+     - -104.9
+     - -64.7
+     - -130.9
+     - -70.5
+     - -155.1
    * - failing-bit probability
-     - 5.3e-12
-     - 3.3e-10
-     - 6.9e-13
-     - 2.2e-06
-     - 4.3e-17
+     - 9.7e-30
+     - 5.3e-314
+     - 1.9e-05
+     - 3.5e-23
+     - 7e-12
 
-The model meets the specification's 15% at every corner, with 14.4% at ff
-the closest. Its discharge is deeper than the read path's at every corner,
-by 8 to 14%, which no input of the model accounts for yet (design notes,
-Section 7.1). The holding bitline agrees within 3.4%, since it is set by
-the release kick alone.
+The model meets the specification's 15% at every corner, with 8.2% at fs
+the closest. With the 4 um word ground, RWLM of a 1111 word sits 19 to
+44 mV up in the read path, and the model's solved word ground lies 2 to
+9 mV above that. The discharge differential agrees within 1% at tt and ss,
+2.1% at sf, 5.3% at fs and 6.9% at ff. The holding bitline, set by the
+release kick alone, agrees within 1.9% except at fs, where its 8.2% sets
+that corner's error.
 
-The failing-bit probability at ss, the specification's stretch row, is
-3.3e-10, well below 1e-6. It is highest at sf, 2.2e-6, where a cell 4.75
-sigma weak in read current leaves only 1.7 mV of differential at SAE and
-the offset and noise decide. The residual offsets are those of the model's
-own four calibrated latches at each corner; at ff and fs they are 7 to
-8 mV rms, because the trim step there exceeds twice 5 mV (Section 8).
+The failing-bit probability at ss, the specification's stretch row, is far
+below 1e-6. It is highest at ff, 1.9e-5, where the residual offset of the
+model's own four calibrated latches is 14.2 mV rms, because the trim step
+there exceeds twice 5 mV (Section 8). At ss the four latches of that run
+all ended 0.125 mV from their trip points, inside the zone where a read
+makes no decision before SAE falls (about 2.5 mV either side), so the
+0.12 mV rms there understates the spread that the trim bench shows.
 
 8. What is not met
 ==================
@@ -736,12 +755,21 @@ their reasons.
    * - pattern_0v50 (stretch)
      - No figure in CI, for the same reason.
    * - offset_calibrated
-     - 7.875 mV at ss, 0.55 V (2 of 40 samples above 5 mV). Decision
-       kickback returns through the unequal read-mux and calibration pass
-       gates, and the latch's trip point follows its last decisions.
+     - 7.875 mV at ss, 0.55 V (3 of 40 samples above 5 mV). Each miss is a
+       search that ended one code from the nearest, because at ss a read
+       within about 2.5 mV of the trip point makes no decision before SAE
+       falls and the search takes the last Q.
    * - offset_calibrated_fast (own)
-     - 13.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
+     - 26.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
        4-bit trim that must span 40 mV at ss.
+   * - write_node_disturb (own)
+     - 74.0 mV at ff and 81.5 mV at fs, 0.75 V (mean plus 3 sigma), past
+       hold_margin's 70 mV, with the row driver's WWL edges. Every sample
+       kept its state. The mend is a change of the drawn cell.
+   * - half_select at one crossing
+     - 14.32 mV at ff, 0.75 V, 85 C with the worst-case resistor and
+       capacitor corner, outside the sign-off points, where the ten points
+       give at most 7.99 mV (``make crossings``).
 
 Q is undefined from power-up until the first read. The controller's timing
 is signed off only at the stock libraries' own supplies (Section 6).

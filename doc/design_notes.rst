@@ -491,10 +491,10 @@ its fix. Figures name the run that showed them.
     code 0 tripped at +44.1 mV where it had tripped beyond +256 mV
     (``signoff sim`` of trimspan at ss on the working tree, outside CI).
     Units of 1.7 um gave 41.4 mV. The units are now 1.9 um square, which
-    gave 46.9 mV at ss, 0.55 V and 42.9 mV at ss with the kit's best-case
-    resistor and capacitor corner (``signoff sim`` of trimspan at ss and
-    at that crossing's configuration, outside CI). Around the mid code the
-    step at ss is 6.75 mV (codes 7 and 8).
+    give 46.5 mV at ss, 0.55 V (``signoff sim`` of trimspan at every point,
+    commit 510f2b9) and 42.6 mV at ss with the kit's best-case resistor
+    and capacitor corner (``make crossings`` on the same commit). Around
+    the mid code the step at ss is 7.0 mV (codes 7 and 8).
 
 4.22 Decisions near balance at ss
     A trim bench transient at ss, 0.55 V with the latch's inputs and
@@ -546,6 +546,20 @@ its fix. Figures name the run that showed them.
     at ff ended at the code nearest the raw offset. Sample 1 there had a
     raw offset of -32.9 mV at code 8 and +26.4 mV at code 7, a step of
     59.3 mV, so half a step exceeds 5 mV (Section 4.14).
+
+4.25 Half-selected bitlines at ff with the worst-case RC corner (open)
+    The crossings run on commit 510f2b9 missed half_select at ff, 0.75 V,
+    85 C with the kit's worst-case resistor and capacitor corner: 14.32 mV
+    against the limit of 10 mV, where the run on commit f9b5955 had met
+    it. The same netlist gave 14.66 mV there with the word ground and WSE
+    drivers of commit 447dd00, and 5.91 mV with the latch of commit
+    447dd00 (``signoff sim`` of halfselect at that crossing on copies of
+    commit 510f2b9, outside CI). The trim change of Section 4.21 therefore
+    raised it, most likely through the kickback of the reset plates into
+    the outputs and on through the input pair and the off pass gates
+    (Section 4.17), which was not traced. At the sign-off point ff,
+    0.75 V the same netlist gave 7.7 mV (Section 4.20). The case is
+    listed and not mended.
 
 5. Simulation
 =============

@@ -417,13 +417,14 @@ flow and the logic bench's latch models were built.
        every read cell sinks a fraction of its grounded current; the
        NAND's comment claimed under 10 mV.
      - medium
-     - Open as DR21. The model solves and prints the word ground, and the
-       comment gives the model's figure.
+     - As DR21: 4 um pull-downs, and RWLM of a 1111 word at 19.2 mV at
+       ss. The model solves and prints the word ground.
      - ``model`` bench (``word_ground_mv``, ``simulated_ground_mv``);
        the planted fault ``word_ground_narrow`` fails read_access.
    * - M3
-     - The trim transfer at ss, 0.55 V moves the trip point about 12.6 mV
-       per code below the mid code and about 6 mV above it.
+     - The trim transfer at ss, 0.55 V moves the trip point about 12.7 mV
+       per code below the mid code and about 6.1 mV above it (1.9 um units,
+       plates reset).
      - low
      - None. The transfer is monotonic, so the search still ends at the
        nearest code; the residual at ss stays set by the larger step.

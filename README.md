@@ -38,41 +38,44 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit 33edf6a, with an empty HOME. It exited 0 after 7,734 s of wall time and 634.7 CPU minutes (37,933 s user and 147 s system, 8 cores); its spec group took 4,186 s and its faults group 3,370 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access), `crossed_trim_wires` (trim_wiring) and `rwlm_ignores_word` (half_select). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. That run was past CI's 7,200 s, because with four faults signoff gives each two cores and `rwlm_ignores_word` reran ten half-select runs of about 10 minutes two at a time. The next commit aims that fault at one point, half-select at tt, 0.75 V (design notes, Section 7.10). That change was checked by `signoff validate`, by the fault's own half-select run on a patched copy (25.54 mV against a limit of 10 mV, outside CI), by `signoff run --only =spec --items=half_select_tt_high` on a clean clone (the row met, 4.35 mV, as in CI), and by the drawn-block configurations and `make test` on a clean clone of the final commit (both SIGNOFF PASS, 196 tests passed); no whole `.ci/run` was made on it, and its faults group is estimated at about 16 minutes, set by the 15-minute offsets run of `crossed_trim_wires`. The commits after that change only the documents and the pending list's reasons. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, with an empty HOME. It exited 0 after 5,347 s of wall time and 566.6 CPU minutes (33,856 s user and 143 s system, 8 cores, with two further simulations of this project on the machine for its first 16 minutes); its spec group took 4,321 s and its faults group 876 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.57 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The trim, trimspan and access figures equal those of the `signoff sim` runs on commit 510f2b9 named in the design notes, since the netlists and seeds are the same. The commits after b33c5cb change only the documents, the plots and a pending row for a crossing, which signoff does not read. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 761.8 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V | yes | CI: function, tt, 0.55 V; outside CI: function, ss |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 764.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (commit 6b238aa) | yes | CI: function, tt, 0.55 V; outside CI: function, ss |
 | pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
-| read_access | at most 50 ns | 38.76 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
-| half_select | at most 10 mV | 4.35 mV worst (tt, 0.75 V), 0.83 to 4.35 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | 7.875 mV, 2 of 40 samples above 5 mV | no | CI: trim, ss, 0.55 V, 40 samples |
-| offset_raw (stretch) | reported | sigma 5.56 mV | no limit | CI: trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | 45.25 mV worst (ss, 0.55 V), 45.25 to 201.75 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V |
+| read_access | at most 50 ns | 36.99 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
+| half_select | at most 10 mV | 7.99 mV worst (fs, 0.75 V), 0.85 to 7.99 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
+| offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.625 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array |
+| offset_raw (stretch) | reported | sigma 5.47 mV | no limit | CI: trim, ss, 0.55 V, 40 samples |
+| trim_span | at least 40 mV | 46.5 mV worst (ss, 0.55 V), 46.5 to 243.25 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V |
 | hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 9.21 uA | yes | CI: active, tt, 0.6 V, 27 C |
-| model_agreement | at most 15% | 14.4% worst (ff, 0.55 V, 85 C); 10.1% tt, 10.8% ss, 9.1% sf, 7.8% fs; the model's discharge is 8 to 14% deeper than the read path's at every corner | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
-| fail_probability (stretch) | below 1e-6 | 3.3e-10 at ss | yes | CI: model, ss, 0.55 V; model |
+| active_current | at most 50 uA | 10.58 uA | yes | CI: active, tt, 0.6 V, 27 C |
+| model_agreement | at most 15% | 8.2% worst (fs, 0.55 V); 0.7% tt, 1.0% ss, 6.9% ff, 2.1% sf | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
+| fail_probability (stretch) | below 1e-6 | 5.3e-314 at ss (1.9e-5 at ff, outside the row) | yes | CI: model, ss, 0.55 V; model |
 | cell_hold_current (own, reported) | none | 2.9 pA (ss) to 385 pA (ff, 85 C) per cell | no limit | CI: model, every corner, 0.55 V; extracted cell, median of 100 |
 | area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten_array configuration, drawn array |
 | logic_bench | 0 failures | 0 over 90 searches, with latch offsets of k LSB plus and minus 0.1 LSB in both directions and latches that answer differently on two equal comparisons | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | CI: flow, routed controller |
 | flow_violations | 0 | 0 | yes | CI: flow, detailed router's DRC report and log |
-| half_select_tt_high (own) | at most 10 mV | 4.35 mV, the half_select figure at tt, 0.75 V in CI; the row itself was added after that run and gave 4.35 mV when run alone on a clean clone (outside CI) | yes | CI: halfselect, tt, 0.75 V (as half_select); the planted fault rwlm_ignores_word aims at this row |
+| half_select_tt_high (own) | at most 10 mV | 4.34 mV | yes | CI: halfselect, tt, 0.75 V; the planted fault rwlm_ignores_word aims at this row |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
-| function_cost (own) | at most 1000 | 761.8 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
-| offset_calibrated_fast (own) | at most 5 mV | 13.375 mV (ff, sample 2); ff 2.6, 13.4 and 11.4 mV, fs 4.1, 1.1 and 0.6 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
+| function_cost (own) | at most 1000 | 764.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
+| offset_calibrated_fast (own) | at most 5 mV | 26.375 mV (ff, sample 1); ff 26.4, 7.4 and 5.9 mV, fs 4.4, 0.4 and 1.9 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
+| read_signal_ones (own) | at least 20 mV | 188.95 mV (sf); 212.22 mV at ss | yes | CI: access, ss and sf, 0.55 V, extracted array |
+| write_node_disturb (own) | at most 70 mV | 81.49 mV (fs), 73.97 mV (ff), mean plus 3 sigma; worst samples 84.07 and 76.39 mV | no | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
+| write_node_state (own) | every sample keeps its state | 400 of 400 | yes | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
-Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner). Every block met its rows there (`doc/crossings.rst`, commit f9b5955); the run before it, on commit 6b238aa, missed trim_span at ss with the low capacitance corner (36.6 mV), which the wider trim units of design notes Section 4.18 mended.
+Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner), with `make crossings` on commit 510f2b9 (`doc/crossings.rst`). 27 of the 28 runs met their rows. half_select missed at ff, 0.75 V, 85 C with the worst-case RC corner (14.32 mV), which the trim change of design notes Section 4.21 raised; it is listed in `signoff/pending` and not mended (Section 4.25). The trim span at ss with the low capacitance corner was 42.6 mV.
 
-The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 760 to 850 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV in CI, with the wider trim units), where kickback returns through mismatched pass gates, and at ff the trim step is too large for a 5 mV residual; fs met it in all three samples.
+The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 760 to 850 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV, 3 of 40 samples above 5 mV). Each miss is a search that ended one code from the nearest, because at ss a read within about 2.5 mV of the trip point makes no decision while SAE is high (Sections 4.22 and 4.24). Isolating the latch inputs at SAE and holding the precharge while SAE is high were tried and taken back (Sections 4.19 and 4.20). At ff the trim step is too large for a 5 mV residual; fs met it in all three samples. The floating write nodes of a write disturb a cell of the other row by 74.0 mV at ff and 81.5 mV at fs, 0.75 V (mean plus 3 sigma), past hold_margin's 70 mV, while every sample keeps its state; the mend is a change of the drawn cell and was not made (Section 1.3).
 
 The controller is synthesised, placed and routed by the kit's stock OpenROAD flow (ORFS) at a 100 ns clock, and its routed design is then timed with one library corner loaded at a time and 5% derates. The stock standard-cell libraries are characterised at their own supplies only (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C, typical at 1.2 V), never at the macro's 0.55 to 0.75 V, so the flow's slack, area and power hold at those supplies and say nothing of the controller's speed at 0.55 V. The routed controller holds 2,117 um2 of cells in a 70 um by 70 um core. Its power at the slow corner (1.08 V, 125 C, 10 MHz) is 14.15 uW with OpenSTA's default activity of 0.1 transitions per clock period on each input; `make flow` writes these figures to `build/flow/sirten_cal_figures.txt`.
 
