@@ -119,7 +119,7 @@ compose weights values 1 2 4 8
 * Both searches end on a 0.25 mV interval. The raw range of +-64 mV holds
 * the raw offsets at ff, where one sample lay beyond -32 mV, and the
 * residual range of +-32 mV holds half of the largest trim step at ff
-* (about 53 mV at 0.75 V). A search whose reads all fall one way prints the
+* (59.3 mV at 0.75 V, design notes, Section 4.24). A search whose reads all fall one way prints the
 * edge of its range, which fails the row, rather than a value inside it.
 
 * ----------------------------------------------------------------------------

@@ -59,7 +59,7 @@ XMSP3  ctp3  trimb3 VSS  VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 * the last few decisions. Two PMOS in series pull each such plate to VDD
 * while SAE is low, and the plate then follows its output down without
 * going below ground.
-XRN0A  rn0   TRIM0  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ width follows the group size
+XRN0A  rn0   TRIM0  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   $ wider for the four- and eight-unit groups
 XRN0B  ctn0  SAE    rn0  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRN1A  rn1   TRIM1  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XRN1B  ctn1  SAE    rn1  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

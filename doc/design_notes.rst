@@ -489,8 +489,9 @@ its fix. Figures name the run that showed them.
     had been giving part of the trim span. With the plates reset and the
     1.45 um units the span at ss, 0.55 V fell from 45.25 to 34.5 mV, and
     code 0 tripped at +44.1 mV where it had tripped beyond +256 mV
-    (``signoff sim`` of trimspan at ss on the working tree, outside CI).
-    Units of 1.7 um gave 41.4 mV. The units are now 1.9 um square, which
+    (``signoff sim`` of trimspan at ss on the working tree, outside CI,
+    with the precharge hold of Section 4.20 still in). Units of 1.7 um
+    gave 41.4 mV in the same way. The units are now 1.9 um square, which
     give 46.5 mV at ss, 0.55 V (``signoff sim`` of trimspan at every point,
     commit 510f2b9) and 42.6 mV at ss with the kit's best-case resistor
     and capacitor corner (``make crossings`` on the same commit). Around

@@ -42,19 +42,19 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, wi
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 764.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (commit 6b238aa) | yes | CI: function, tt, 0.55 V; outside CI: function, ss |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 764.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (commit 6b238aa) | yes | CI: function, tt, 0.55 V; outside CI: function, ss; whole macro, extracted array |
 | pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
 | read_access | at most 50 ns | 36.99 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
-| half_select | at most 10 mV | 7.99 mV worst (fs, 0.75 V), 0.85 to 7.99 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V |
-| offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.625 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array |
-| offset_raw (stretch) | reported | sigma 5.47 mV | no limit | CI: trim, ss, 0.55 V, 40 samples |
-| trim_span | at least 40 mV | 46.5 mV worst (ss, 0.55 V), 46.5 to 243.25 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V |
+| half_select | at most 10 mV | 7.99 mV worst (fs, 0.75 V), 0.85 to 7.99 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V; extracted array |
+| offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.625 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array; schematic latch and mux |
+| offset_raw (stretch) | reported | sigma 5.47 mV | no limit | CI: trim, ss, 0.55 V, 40 samples; schematic latch and mux, bitlines cut from the extracted array |
+| trim_span | at least 40 mV | 46.5 mV worst (ss, 0.55 V), 46.5 to 243.25 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V; schematic latch and mux, no array |
 | hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
-| standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C |
-| active_current | at most 50 uA | 10.58 uA | yes | CI: active, tt, 0.6 V, 27 C |
+| standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C; extracted array |
+| active_current | at most 50 uA | 10.58 uA | yes | CI: active, tt, 0.6 V, 27 C; whole macro, extracted array |
 | model_agreement | at most 15% | 8.2% worst (fs, 0.55 V); 0.7% tt, 1.0% ss, 6.9% ff, 2.1% sf | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
 | fail_probability (stretch) | below 1e-6 | 5.3e-314 at ss (1.9e-5 at ff, outside the row) | yes | CI: model, ss, 0.55 V; model |
 | cell_hold_current (own, reported) | none | 2.9 pA (ss) to 385 pA (ff, 85 C) per cell | no limit | CI: model, every corner, 0.55 V; extracted cell, median of 100 |
@@ -63,10 +63,10 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, wi
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | CI: flow, routed controller |
 | flow_violations | 0 | 0 | yes | CI: flow, detailed router's DRC report and log |
-| half_select_tt_high (own) | at most 10 mV | 4.34 mV | yes | CI: halfselect, tt, 0.75 V; the planted fault rwlm_ignores_word aims at this row |
-| trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V |
-| function_cost (own) | at most 1000 | 764.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V |
-| offset_calibrated_fast (own) | at most 5 mV | 26.375 mV (ff, sample 1); ff 26.4, 7.4 and 5.9 mV, fs 4.4, 0.4 and 1.9 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each |
+| half_select_tt_high (own) | at most 10 mV | 4.34 mV | yes | CI: halfselect, tt, 0.75 V; the planted fault rwlm_ignores_word aims at this row; extracted array |
+| trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V; whole macro with planted offsets, extracted array |
+| function_cost (own) | at most 1000 | 764.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V; whole macro, extracted array |
+| offset_calibrated_fast (own) | at most 5 mV | 26.375 mV (ff, sample 1); ff 26.4, 7.4 and 5.9 mV, fs 4.4, 0.4 and 1.9 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each; schematic latch and mux, bitlines cut from the extracted array |
 | read_signal_ones (own) | at least 20 mV | 188.95 mV (sf); 212.22 mV at ss | yes | CI: access, ss and sf, 0.55 V, extracted array |
 | write_node_disturb (own) | at most 70 mV | 81.49 mV (fs), 73.97 mV (ff), mean plus 3 sigma; worst samples 84.07 and 76.39 mV | no | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
 | write_node_state (own) | every sample keeps its state | 400 of 400 | yes | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
