@@ -11,14 +11,29 @@ SIRTEN floating write node disturb
 * xc stores 1 and xm stores 0. Their write nodes hold the opposite levels
 * left by a write to word 0 in another row. Each instance draws its own
 * mismatch, so both states are judged in one run.
-xc    wbl   wblb   rbl wwl wcol rwl rwlm vdd 0 sirten_bitcell
-xm    wbl_m wblb_m rbl wwl wcol rwl rwlm vdd 0 sirten_bitcell
+xc    wbl   wblb   rbl wwl wcol rwl_c rwlm_c vdd 0 sirten_bitcell
+xm    wbl_m wblb_m rbl wwl wcol rwl_c rwlm_c vdd 0 sirten_bitcell
 
 * ----------------------------------------------------------------------------
-* Line drivers
+* Row driver and the rest of the row
 * ----------------------------------------------------------------------------
+* The row's own driver makes the WWL edges. Every other cell of the row puts
+* one pass gate on a low storage node and one on a high one, whatever it
+* holds, so the other 14 cells are two NMOS of 14 fingers. The wire is the
+* 42 fF of WWL0 in the array extraction. The predecode edge is sharper than
+* the predecoder's, which only speeds WWL.
+xrow  p0wb vdd 0 vdd vdd vdd vdd wwl rwl rwlm0 rwlm1 rwlm2 rwlm3 vdd 0 sirten_rowdrv
+xlo   0   wwl 0   0 sg13_lv_nmos w=16.8u l=0.13u ng=14
+xhi   vdd wwl vdd 0 sg13_lv_nmos w=16.8u l=0.13u ng=14
+cwire wwl 0 42f
+
 vsup   vdd     0  {vdd}
+vp0wb  p0wb_s  0  dc {vdd}  pwl(0 {vdd} 5n {vdd} 5.3n 0 55n 0 55.3n {vdd})
+rp0wb  p0wb_s  p0wb 2k
 
+* ----------------------------------------------------------------------------
+* Column lines
+* ----------------------------------------------------------------------------
 * The write driver can hold any level while another word is written, so each
 * bitline sits at the level of its floating node. Leakage through the off
 * column gate then holds that node at the level that disturbs most.
@@ -26,12 +41,6 @@ vwbl   wbl_s   0  dc 0
 vwblb  wblb_s  0  dc {vdd}
 vwblm  wblm_s  0  dc {vdd}
 vwblbm wblbm_s 0  dc 0
-
-* The WWL ramps copy the row driver's edges at ff, 0.75 V, which are the
-* fastest: 0.43 ns rise and 0.73 ns fall from 10 to 90 % (scratch run of
-* sirten_rowdrv loaded by 16 cells and the 42 fF of WWL0 in the array
-* extraction). Both coupling and charge sharing grow with a faster edge.
-vwwl   wwl_s   0  dc 0  pwl(0 0 5n 0 5.5n {vdd} 55n {vdd} 55.9n 0)
 vwcol  wcol_s  0  dc 0
 vrwl   rwl_s   0  dc 0
 vrwlm  rwlm_s  0  dc {vdd}
@@ -41,10 +50,9 @@ rwbl   wbl_s   wbl     2k
 rwblb  wblb_s  wblb    2k
 rwblm  wblm_s  wbl_m   2k
 rwblbm wblbm_s wblb_m  2k
-rwwl   wwl_s   wwl     2k
 rwcol  wcol_s  wcol    2k
-rrwl   rwl_s   rwl     2k
-rrwlm  rwlm_s  rwlm    2k
+rrwl   rwl_s   rwl_c   2k
+rrwlm  rwlm_s  rwlm_c  2k
 rrbl   rbl_s   rbl     2k
 
 * ----------------------------------------------------------------------------
@@ -55,8 +63,8 @@ rrbl   rbl_s   rbl     2k
 
 .control
 set num_threads=1
-save v(vdd) v(xc.q) v(xc.qb) v(xm.q) v(xm.qb)
-tran 10p 100n 0 10p
+save v(vdd) v(wwl) v(xc.q) v(xc.qb) v(xm.q) v(xm.qb)
+tran 10p 100n 0 50p
 
 * largest excursion of either storage node
 let high_fall_c = vecmax(v(vdd) - v(xc.q))

@@ -13,10 +13,17 @@
 * ----------------------------------------------------------------------------
 * Write word line, WWL = NOR2(P0WB, P1SB)
 * ----------------------------------------------------------------------------
-XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 32 row pass gates, up before the edge at ss
-XPW2 WWL  P1SB pw   VDD  sg13_lv_pmos w=6u    l=0.13u
-XNW1 WWL  P0WB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u    $ holds unselected rows low; 0.3 um drops a deselected row in 5 ns at ss
-XNW2 WWL  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
+* Both edges pass a long device that is always on. A fast WWL edge at ff
+* disturbs the cells of the row whose write nodes float at the other level.
+* A long channel carries a fraction of a short one's current at ff, 85 C
+* and about as much at ss, 0 C, so the edges slow most where they were
+* fastest, and the predecode lines keep their load.
+XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 32 row pass gates
+XPW2 pwl  P1SB pw   VDD  sg13_lv_pmos w=6u    l=0.13u
+XPWL WWL  VSS  pwl  VDD  sg13_lv_pmos w=6u    l=0.5u    $ rise 1.4 ns at ff, 13.6 ns at ss (0.4 and 9.0 ns without)
+XNWL WWL  VDD  nwl  VSS  sg13_lv_nmos w=1.2u  l=1.0u    $ fall 2.9 ns at ff, 7.1 ns at ss (0.7 and 3.1 ns without)
+XNW1 nwl  P0WB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u    $ holds unselected rows low
+XNW2 nwl  P1SB VSS  VSS  sg13_lv_nmos w=1.2u  l=0.3u
 
 * ----------------------------------------------------------------------------
 * Read word line, RWL = NOR2(P0RB, P1SB)

@@ -290,14 +290,14 @@ the following table, with the worst figure over the points named.
        1111 read
    * - write_node_disturb (own)
      - at most 70 mV
-     - 81.5 mV (fs), not met; 74.0 mV at ff
+     - 33.9 mV (ff); 28.0 mV at fs
      - ff and fs, 0.75 V, 85 C, 200 samples, mean plus 3 sigma
-     - ``writenode``, extracted cell
+     - ``writenode``, extracted cells and the row driver
    * - write_node_state (own)
      - every sample keeps its state
      - 400 of 400
      - ff and fs, 0.75 V, 85 C, 200 samples
-     - ``writenode``, extracted cell
+     - ``writenode``, extracted cells and the row driver
    * - read_current (own)
      - at least 0.5 uA
      - 1.118 uA
@@ -762,10 +762,6 @@ their reasons.
    * - offset_calibrated_fast (own)
      - 26.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
        4-bit trim that must span 40 mV at ss.
-   * - write_node_disturb (own)
-     - 74.0 mV at ff and 81.5 mV at fs, 0.75 V (mean plus 3 sigma), past
-       hold_margin's 70 mV, with the row driver's WWL edges. Every sample
-       kept its state. The mend is a change of the drawn cell.
    * - half_select at one crossing
      - 14.32 mV at ff, 0.75 V, 85 C with the worst-case resistor and
        capacitor corner, outside the sign-off points, where the ten points

@@ -26,7 +26,7 @@ its fix. Figures name the run that showed them.
     pull-downs are now 0.3/0.13 um, and one idle cell leaks 0.87 nA (scratch
     leakage bench, ff, one cell).
 
-1.3 Floating write nodes (open)
+1.3 Floating write nodes
     A write to one word leaves wq and wqb of that word's cells in every
     row floating at write levels, because WCOL is high in all rows and WWL
     only in the written one. A later WWL pulse in another row, with WCOL
@@ -35,35 +35,72 @@ its fix. Figures name the run that showed them.
     the opposite levels and pulses WWL for 50 ns. Its figure is the largest
     storage node excursion, held to the 70 mV of hold_margin.
 
-    The excursion depends on the WWL edge. The row driver loaded by a row
-    of 16 cells gives 0.43 ns rise and 0.73 ns fall at ff, 0.75 V and
-    0.81 ns rise and 0.78 ns fall at fs, 0.75 V (10 to 90 %, scratch run of
-    sirten_rowdrv with the extracted WWL0 capacitance). The bench uses the
-    ff edges at both corners, as ramps of 0.5 ns rise and 0.9 ns fall. The
-    table gives the excursion over 200 mismatch samples (``signoff sim
-    signoff/sirten.toml writenode --corner ff,fs --at vdd=0.75``, and the
-    same deck with 2 ns ramps in scratch).
+    The first cut of the bench drove WWL with ramps of 0.5 ns rise and
+    0.9 ns fall, copied from a scratch run of the row driver at ff, 0.75 V.
+    It gave 74.0 mV at ff and 81.5 mV at fs (mean plus 3 sigma of 200
+    samples, clean-clone CI of commit b33c5cb), mostly the rise of the low
+    node as WWL rose and wqb at VDD shared its charge with qb. The bench
+    now holds the row driver itself, with the other 14 cells of the row as
+    two wide NMOS gates and the 42 fF of WWL0 in the array extraction, so
+    the edges follow the design. The excursion then has two parts. The low
+    node rises at the WWL rise by charge sharing, and the high node falls
+    at the WWL fall by coupling through the row gate's overlap, restored
+    only by the weak pull-up. Both shrink with a slower edge.
+
+    The mend puts a long device that is always on in each path of the WWL
+    driver: a 6/0.5 um PMOS under the pull-up stack and a 1.2/1.0 um NMOS
+    above the two deselect NMOS. A long channel carries a fraction of a
+    short one's current at ff, 85 C and about as much at ss, 0 C, so the
+    edges slow most where they were fastest. The following table gives the
+    10 to 90 % edges of a loaded row driver and the time from the predecode
+    edge to WWL at 10 % on the fall (scratch runs of sirten_rowdrv with 16
+    cells and 42 fF).
+
+    ===============  ======  =========  =========  ===============
+    Corner           Mend    Rise (ns)  Fall (ns)  To 10 % (ns)
+    ===============  ======  =========  =========  ===============
+    ff, 0.75 V       before  0.43       0.73       0.93
+    ff, 0.75 V       after   1.44       2.92       3.45
+    fs, 0.75 V       before  0.81       0.78       0.99
+    fs, 0.75 V       after   2.19       3.00       3.58
+    tt, 0.55 V       before  2.43       1.88       2.28
+    tt, 0.55 V       after   5.22       5.28       6.39
+    sf, 0.55 V, 0 C  before  2.12       2.55       3.06
+    sf, 0.55 V, 0 C  after   4.23       6.39       7.77
+    ss, 0.55 V, 0 C  before  9.00       3.08       3.68
+    ss, 0.55 V, 0 C  after   13.63      7.05       8.60
+    ===============  ======  =========  =========  ===============
+
+    A first try made the stack's own devices long (pull-ups 0.5 um,
+    P0WB's deselect NMOS 1.0 um). It met the row as well, but the longer
+    gates loaded the predecode lines, and in the function bench at ss,
+    0.55 V the first write's WWL reached 90 % 10.4 ns after WCOL rose,
+    against 0.8 ns before it. The devices that are always on leave the
+    predecode load as it was, and there the same WWL reaches 90 % 4.6 ns
+    after WCOL. A write needs both lines, so it starts on the later one and
+    still has more than 30 ns. The old row's WWL is at 10 % 15.9 ns or
+    more before the next WCOL rises (20.0 ns before the mend). The function
+    bench read 0 of 32 bits wrong at ss, 0.55 V with each of the three
+    drivers (``signoff sim signoff/sirten.toml function --corner ss --at
+    vdd=0.55`` on scratch copies).
+
+    The writenode bench gave the excursions in the next table (``signoff
+    sim signoff/sirten.toml writenode --corner ff,fs --at vdd=0.75`` on
+    scratch copies, 200 samples each). Every sample kept its state.
 
     ==========  ======  =========  ==========  ==========  ===================
-    Edges (ns)  Corner  Mean (mV)  Sigma (mV)  Worst (mV)  Mean+3 sigma (mV)
+    Driver      Corner  Mean (mV)  Sigma (mV)  Worst (mV)  Mean+3 sigma (mV)
     ==========  ======  =========  ==========  ==========  ===================
-    0.5/0.9     ff      65.5       2.82        76.4        74.0
-    0.5/0.9     fs      71.4       3.37        84.1        81.5
-    2/2         ff      29.7       0.78        32.9        32.1
-    2/2         fs      38.0       1.06        42.0        41.1
+    before      ff      59.32      3.05        68.21       68.48
+    before      fs      57.56      1.29        61.80       61.41
+    long gates  ff      27.45      0.78        30.75       29.80
+    long gates  fs      33.15      0.94        36.54       35.96
+    always on   ff      29.69      1.41        35.02       33.92
+    always on   fs      25.54      0.81        29.73       27.97
     ==========  ======  =========  ==========  ==========  ===================
 
-    With the driver's edges the largest excursion is the rise of the low
-    node as WWL rises, where wqb at VDD shares its charge with qb (or wq
-    with q in the other state) faster than the pull-down restores it. The
-    fall of the high node at the WWL fall, which is coupling through the
-    row gate, comes second. Every one of the 400 samples kept its state in
-    both runs. The 70 mV bar is a static margin at 0.55 V, so it may be
-    stricter than a transient disturb at 0.75 V needs, but the row is not
-    met.
-    The cell's layout is drawn and is left as it is. No fix has been
-    simulated. A slower WWL rise lowers the excursion, as the 2 ns runs
-    show, at the cost of write time.
+    With the driver in the bench the old devices would have met the row by
+    only 1.5 mV at ff. The mend leaves more than half of the 70 mV.
 
 2. Write driver
 ===============

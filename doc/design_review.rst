@@ -249,14 +249,17 @@ in the following table.
      - The floating nodes between the series write gates share charge with
        a cell of the other state when its WWL rises.
      - medium
-     - Open. The writenode bench measures the disturb with the row
-       driver's edges: 74.0 mV at ff and 81.5 mV at fs, 0.75 V, 85 C (mean
-       plus 3 sigma of 200 samples), past hold_margin's 70 mV, while every
-       sample kept its state (design notes, Section 1.3). The mend, a
-       smaller shared write diffusion, is a change of the drawn cell and
-       was not made.
-     - The own rows write_node_disturb (pending) and write_node_state
-       (``writenode`` at ff and fs, 0.75 V, 200 samples).
+     - Fixed in the row driver, not the cell. The disturb comes on both WWL
+       edges: charge sharing lifts the low node on the rise, and overlap
+       coupling pulls the high node down on the fall. A long device that is
+       always on in each path of the WWL driver slows both edges at ff
+       (1.4 ns rise and 2.9 ns fall, from 0.4 and 0.7 ns) and little at ss.
+       The bench now holds the driver. It gave 33.9 mV at ff and 28.0 mV at
+       fs (mean plus 3 sigma of 200 samples, 68.5 and 61.4 mV with the old
+       driver), and the function bench read right at ss, 0.55 V (design
+       notes, Section 1.3). The shared write diffusion is left as drawn.
+     - The own rows write_node_disturb and write_node_state (``writenode``
+       at ff and fs, 0.75 V, 200 samples); function_tt.
    * - DR24
      - Calibration sees a 26 fF MIM where reads see the bitline.
      - medium

@@ -36,7 +36,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 ## 2. Results
 
-The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
+The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells on the schematic row driver. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
 Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, with an empty HOME. It exited 0 after 5,347 s of wall time and 566.6 CPU minutes (33,856 s user and 143 s system, 8 cores, with two further simulations of this project on the machine for its first 16 minutes); its spec group took 4,321 s and its faults group 876 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.57 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The trim, trimspan and access figures equal those of the `signoff sim` runs on commit 510f2b9 named in the design notes, since the netlists and seeds are the same. The commits after b33c5cb change only the documents, the plots and a pending row for a crossing, which signoff does not read. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
@@ -68,8 +68,8 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, wi
 | function_cost (own) | at most 1000 | 764.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V; whole macro, extracted array |
 | offset_calibrated_fast (own) | at most 5 mV | 26.375 mV (ff, sample 1); ff 26.4, 7.4 and 5.9 mV, fs 4.4, 0.4 and 1.9 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each; schematic latch and mux, bitlines cut from the extracted array |
 | read_signal_ones (own) | at least 20 mV | 188.95 mV (sf); 212.22 mV at ss | yes | CI: access, ss and sf, 0.55 V, extracted array |
-| write_node_disturb (own) | at most 70 mV | 81.49 mV (fs), 73.97 mV (ff), mean plus 3 sigma; worst samples 84.07 and 76.39 mV | no | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
-| write_node_state (own) | every sample keeps its state | 400 of 400 | yes | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cell |
+| write_node_disturb (own) | at most 70 mV | 33.92 mV (ff), 27.97 mV (fs), mean plus 3 sigma; worst samples 35.02 and 29.73 mV | yes | signoff sim of writenode on a scratch copy of the working tree with the always-on WWL devices, ff and fs, 0.75 V, 85 C, 200 samples, extracted cells and the row driver |
+| write_node_state (own) | every sample keeps its state | 400 of 400 | yes | the same run |
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
