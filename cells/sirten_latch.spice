@@ -20,11 +20,14 @@ XMCNN  outn  outp din   VSS sg13_lv_nmos w=2u   l=0.3u  ng=2
 XMCPP  outp  outn VDD   VDD sg13_lv_pmos w=4u   l=0.2u  ng=4   $ holds the high side at ss
 XMCPN  outn  outp VDD   VDD sg13_lv_pmos w=4u   l=0.2u  ng=4
 
-* Reset of all four nodes while SAE is low, so no decision carries over
+* Reset of all four nodes while SAE is low, so no decision carries over.
+* The drain reset lifts SAIN through the input pair's gate. It must be over
+* before the mux leaves the word just read, or the kick lands on a bitline
+* that is still half-selected.
 XMROP  outp  SAE  VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ restores 30 fF within the low phase
 XMRON  outn  SAE  VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1
-XMRDP  dip   SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMRDN  din   SAE  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRDP  dip   SAE  VDD   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   $ 0.6 um let the kick outlast the word change at ff, worst RC
+XMRDN  din   SAE  VDD   VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Offset trim

@@ -762,10 +762,6 @@ their reasons.
    * - offset_calibrated_fast (own)
      - 26.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
        4-bit trim that must span 40 mV at ss.
-   * - half_select at one crossing
-     - 14.32 mV at ff, 0.75 V, 85 C with the worst-case resistor and
-       capacitor corner, outside the sign-off points, where the ten points
-       give at most 7.99 mV (``make crossings``).
 
 Q is undefined from power-up until the first read. The controller's timing
 is signed off only at the stock libraries' own supplies (Section 6).

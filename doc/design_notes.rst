@@ -585,19 +585,29 @@ its fix. Figures name the run that showed them.
     raw offset of -32.9 mV at code 8 and +26.4 mV at code 7, a step of
     59.3 mV, so half a step exceeds 5 mV (Section 4.14).
 
-4.25 Half-selected bitlines at ff with the worst-case RC corner (open)
+4.25 Half-selected bitlines at ff with the worst-case RC corner
     The crossings run on commit 510f2b9 missed half_select at ff, 0.75 V,
     85 C with the kit's worst-case resistor and capacitor corner: 14.32 mV
     against the limit of 10 mV, where the run on commit f9b5955 had met
-    it. The same netlist gave 14.66 mV there with the word ground and WSE
-    drivers of commit 447dd00, and 5.91 mV with the latch of commit
-    447dd00 (``signoff sim`` of halfselect at that crossing on copies of
-    commit 510f2b9, outside CI). The trim change of Section 4.21 therefore
-    raised it, most likely through the kickback of the reset plates into
-    the outputs and on through the input pair and the off pass gates
-    (Section 4.17), which was not traced. At the sign-off point ff,
-    0.75 V the same netlist gave 7.7 mV (Section 4.20). The case is
-    listed and not mended.
+    it. The latch of commit 447dd00 gave 5.91 mV there, so the trim change
+    of Section 4.21 raised it. The reset PMOS of the out plates hang their
+    gates on SAE, which then falls later. The drain reset of the input
+    pair lifts SAIN through the pair's gate overlap, and with the later
+    SAE fall that kick was still on SAIN when the mux left the word just
+    read for the next one, whose bitline is half-selected. The drain reset
+    devices (XMRDP and XMRDN) are now 1.2 um wide, from 0.6 um, so the kick
+    is over sooner. The case then gave 4.92 mV (``signoff sim`` of
+    halfselect at that crossing on a scratch copy of the working tree). The
+    trim span moved from 46.5 to 45.1 mV at ss, 0.55 V and from 42.6 to
+    41.1 mV at ss with the best-case resistor and capacitor corner, and the
+    search at ff, 0.75 V ended on the same codes with residuals of 25.4,
+    7.1 and 5.1 mV (26.4, 7.4 and 5.9 mV before), in the same kind of runs.
+
+    A helper's first cut tied each out plate to its own output through one
+    PMOS on the group's select, with no SAE gate. It gave 4.15 mV at the
+    crossing and a trim span of 53.4 mV at ss, but the residuals at ff,
+    0.75 V grew to 32.0, 14.6 and 11.1 mV, and at ss 4 of 40 samples were
+    above 5 mV (worst 7.875 mV). The plate reset was therefore kept.
 
 5. Simulation
 =============
