@@ -588,26 +588,42 @@ its fix. Figures name the run that showed them.
 4.25 Half-selected bitlines at ff with the worst-case RC corner
     The crossings run on commit 510f2b9 missed half_select at ff, 0.75 V,
     85 C with the kit's worst-case resistor and capacitor corner: 14.32 mV
-    against the limit of 10 mV, where the run on commit f9b5955 had met
-    it. The latch of commit 447dd00 gave 5.91 mV there, so the trim change
-    of Section 4.21 raised it. The reset PMOS of the out plates hang their
-    gates on SAE, which then falls later. The drain reset of the input
-    pair lifts SAIN through the pair's gate overlap, and with the later
-    SAE fall that kick was still on SAIN when the mux left the word just
-    read for the next one, whose bitline is half-selected. The drain reset
-    devices (XMRDP and XMRDN) are now 1.2 um wide, from 0.6 um, so the kick
-    is over sooner. The case then gave 4.92 mV (``signoff sim`` of
-    halfselect at that crossing on a scratch copy of the working tree). The
-    trim span moved from 46.5 to 45.1 mV at ss, 0.55 V and from 42.6 to
-    41.1 mV at ss with the best-case resistor and capacitor corner, and the
-    search at ff, 0.75 V ended on the same codes with residuals of 25.4,
-    7.1 and 5.1 mV (26.4, 7.4 and 5.9 mV before), in the same kind of runs.
+    against the limit of 10 mV. The latch of commit 447dd00 gave 5.91 mV
+    there. A trace of that deck showed the cause at the falling edge of
+    SAE after read 4 (word 3, then word 0), with the clock falling at
+    500 ns. The drain reset of the input pair raised dip from 0.03 to
+    0.68 V between 503.0 and 503.5 ns, and through XMINP's gate it lifted
+    SAIN0, floating between the two words' pass gates, to 0.877 V. Word 0's
+    pass gate opened at 503.4 to 503.6 ns and SAIN0 dumped that charge on
+    RBL0, which peaked 14.31 mV above VDD at 503.59 ns. Every excursion was
+    on the next word's bitline, 3.5 to 3.7 ns after the falling edge. The
+    plate reset of Section 4.21 had moved the kick past the word change,
+    since its nine PMOS put 5.1 um of gate per latch on SAE (about 42 ps
+    later fall) and the 1.9 um units slow the drain reset.
 
-    A helper's first cut tied each out plate to its own output through one
-    PMOS on the group's select, with no SAE gate. It gave 4.15 mV at the
-    crossing and a trim span of 53.4 mV at ss, but the residuals at ff,
-    0.75 V grew to 32.0, 14.6 and 11.1 mV, and at ss 4 of 40 samples were
-    above 5 mV (worst 7.875 mV). The plate reset was therefore kept.
+    The drain reset devices (XMRDP and XMRDN) are now 1.2 um wide, from
+    0.6 um, so the kick is over sooner. The crossing then gave 4.92 mV
+    (``signoff sim`` of halfselect at that crossing on a scratch copy of
+    the working tree). The trim span moved from 46.5 to 45.1 mV at ss,
+    0.55 V and from 42.6 to 41.1 mV at ss with the best-case resistor and
+    capacitor corner, and the search at ff, 0.75 V ended on the same codes
+    with residuals of 25.4, 7.1 and 5.1 mV (26.4, 7.4 and 5.9 mV before),
+    in the same kind of runs. The margin still rests on a race between the
+    reset and the word change. On a one-latch scratch bench that matched
+    the full deck within 1 mV, 75 ps more SAE delay raised the figure with
+    the wider reset from 5.23 to 10.76 mV.
+
+    A helper's first cut also tied each out plate to its own output
+    through one PMOS on the group's select, which takes every gate off SAE.
+    It gave 4.15 mV at the crossing (3.59 mV on the scratch bench, 4.03 mV
+    with the 75 ps) and a trim span of 53.4 mV at ss, but the residuals at
+    ff, 0.75 V grew to 32.0, 14.6 and 11.1 mV, because the step between
+    codes 7 and 8 grew, and at ss 4 of 40 samples were above 5 mV (worst
+    7.875 mV, median 0.875 mV). The plate reset was therefore kept. The
+    same helper found that the code-8 trip point at ss still moves 4.25 mV
+    after four reads of 30 or 100 mV of either sign with the plate reset,
+    so the reset does not remove all of the history of M4. That is not
+    traced.
 
 5. Simulation
 =============

@@ -390,6 +390,20 @@ reading the plan; the others came from simulation of the first cut.
        word line starts to rise (design notes, Section 5.26).
      - The periphery scratch runs of Section 5.26; ``function`` at tt (CI)
        and ``pattern`` at every point.
+   * - R10
+     - half_select missed at the crossing of ff, 0.75 V, 85 C with the
+       worst-case resistor and capacitor corner: 14.32 mV (``make
+       crossings`` on commit 510f2b9), after the plate reset of M4.
+     - medium
+     - The latch's drain reset devices are 1.2 um wide, from 0.6 um, so the
+       reset's kick on SAIN is over before the mux leaves the word just
+       read (design notes, Section 4.25). The crossing then gave 4.92 mV.
+       The margin still rests on that race: on a one-latch scratch bench
+       75 ps more SAE delay raised it to 10.76 mV.
+     - ``signoff sim`` of halfselect at that crossing, and of trimspan at
+       ss and at ss with the best-case RC corner, on a scratch copy;
+       half_select at the ten points in CI. The other crossing runs were
+       not repeated on the final netlist.
 
 3. Cases found with the model, the flow and the logic bench
 ===========================================================
@@ -444,7 +458,9 @@ flow and the logic bench's latch models were built.
        while SAE is low, so it follows its output down without going below
        ground. The pumped plates had given part of the trim span, and the
        units grew from 1.45 to 1.9 um to keep it (design notes, Section
-       4.21).
+       4.21). The code-8 trip point at ss still moves 4.25 mV after four
+       reads of 30 or 100 mV of either sign (helper's scratch run, Section
+       4.25), so part of the history remains and is not traced.
      - ``trimspan`` at every point (trim_span); ``trim`` at ss
        (offset_calibrated, pending).
    * - M5
