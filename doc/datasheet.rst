@@ -145,7 +145,7 @@ slow corner (ss, 0.55 V, 0 C).
      - 2 ns
      - inputs may then change until the next rising edge
    * - read access, RWLM fall to valid Q
-     - 36.99 ns
+     - 37.39 ns
      - ``access`` bench, extracted array (Section 4)
    * - calibration, reset release to CAL_DONE
      - 11 cycles
@@ -214,12 +214,12 @@ the following table, with the worst figure over the points named.
      - Bench and netlist
    * - read_access
      - at most 50 ns
-     - 36.99 ns
+     - 37.39 ns
      - ss, 0.55 V, 0 C
      - ``access``, extracted array
    * - half_select
      - at most 10 mV
-     - 7.99 mV (fs, 0.75 V); 0.85 mV and up at the other points
+     - 4.36 mV (tt, 0.75 V); 0.84 mV and up at the other points
      - every corner, 0.55 and 0.75 V
      - ``halfselect``, extracted array
    * - hold_margin
@@ -234,17 +234,17 @@ the following table, with the worst figure over the points named.
      - ``cell``, extracted cell
    * - standby_leakage
      - at most 400 nA
-     - 222.5 nA
+     - 222.6 nA
      - ff, 0.75 V, 85 C
      - ``standby``, extracted array
    * - active_current
      - at most 50 uA
-     - 10.58 uA
+     - 10.65 uA
      - tt, 0.6 V, 27 C
      - ``active``, extracted array
    * - trim_span
      - at least 40 mV
-     - 46.5 mV (ss, 0.55 V)
+     - 45.1 mV (ss, 0.55 V)
      - every corner, 0.55 and 0.75 V
      - ``trimspan``, schematic latch and mux
    * - offset_calibrated
@@ -254,7 +254,7 @@ the following table, with the worst figure over the points named.
      - ``trim``, schematic latch and mux, bitlines cut from the extracted array
    * - offset_raw (reported)
      - none
-     - sigma 5.47 mV
+     - sigma 5.49 mV
      - ss, 0.55 V, 40 samples
      - ``trim``, schematic latch and mux, bitlines cut from the extracted array
    * - function_tt
@@ -269,12 +269,12 @@ the following table, with the worst figure over the points named.
      - ``pattern``, whole macro, extracted array
    * - model_agreement
      - at most 15%
-     - 8.2% (fs)
+     - 8.6% (fs)
      - every corner, 0.55 V
      - ``model``, model against extracted read path
    * - fail_probability (stretch)
      - below 1e-6
-     - 5.3e-314
+     - 0 (printed as 0)
      - ss, 0.55 V
      - ``model``, model
    * - cell_hold_current (reported)
@@ -284,7 +284,7 @@ the following table, with the worst figure over the points named.
      - ``model``, extracted cell, median of 100
    * - read_signal_ones (own)
      - at least 20 mV
-     - 189.0 mV (sf); 212.2 mV at ss
+     - 190.4 mV (sf); 215.2 mV at ss
      - ss and sf, 0.55 V
      - ``access``, extracted array, VREF minus the bitline at SAE on a
        1111 read
@@ -324,29 +324,29 @@ table, from the same CI run. The margins are the mean less 3 sigma over
      - sf
      - fs
    * - half_select, 0.55 V (mV)
-     - 1.98
-     - 0.85
-     - 2.84
+     - 1.94
+     - 0.84
+     - 2.87
      - 1.10
-     - 2.41
+     - 2.43
    * - half_select, 0.75 V (mV)
-     - 4.34
-     - 3.50
-     - 7.70
-     - 4.14
-     - 7.99
+     - 4.36
+     - 3.45
+     - 4.07
+     - 4.07
+     - 4.10
    * - trim_span, 0.55 V (mV)
-     - 82.62
-     - 46.50
-     - 147.38
-     - 67.88
-     - 126.38
+     - 80.88
+     - 45.12
+     - 144.75
+     - 66.62
+     - 123.25
    * - trim_span, 0.75 V (mV)
-     - 173.62
-     - 121.88
-     - 243.25
-     - 156.50
-     - 218.75
+     - 170.88
+     - 119.75
+     - 238.75
+     - 153.88
+     - 214.50
    * - hold_margin, mean - 3 sigma (mV)
      - 212.8
      - 222.5
@@ -423,12 +423,12 @@ specification's row at ss.
    * - Figure
      - Value
    * - calibrated offset at ss, 0.55 V, worst of 40 samples
-     - 7.875 mV, 3 of 40 above 5 mV, median 0.625 mV (limit 5 mV, not
+     - 7.875 mV, 3 of 40 above 5 mV, median 0.25 mV (limit 5 mV, not
        met; ``trim`` bench)
    * - raw offset at ss, 0.55 V, sigma of 40 samples
-     - 5.47 mV (``trim`` bench)
+     - 5.49 mV (``trim`` bench)
    * - residual rms of four latches, ``model`` bench
-     - 6.20 mV (tt), 1.94 mV (ss), 8.21 mV (ff), 3.56 mV (sf), 7.23 mV (fs)
+     - 5.08 mV (tt), 0.12 mV (ss), 13.39 mV (ff), 4.11 mV (sf), 8.39 mV (fs)
    * - calibration time
      - 11 cycles after reset release (limit 64)
 
@@ -598,7 +598,7 @@ The model and the extracted read path are compared at every corner at
 column's bitline read through a 1111 word and D0 a holding bitline, each
 against VREF at SAE. The error is the larger of the two, against the read
 path's figure. The figures come from the clean-clone CI run of commit
-b33c5cb.
+36c2765.
 
 .. list-table::
    :header-rows: 1
@@ -623,11 +623,11 @@ b33c5cb.
      - 0.139
      - 0.075
    * - k_t
-     - 0.825
-     - 0.888
-     - 0.822
-     - 0.886
-     - 0.785
+     - 0.824
+     - 0.889
+     - 0.831
+     - 0.885
+     - 0.788
    * - C (fF)
      - 40.1
      - 38.2
@@ -647,17 +647,17 @@ b33c5cb.
      - 26.1
      - 45.1
    * - g, read path (mV)
-     - 29.9
-     - 19.1
+     - 29.8
+     - 19.0
      - 43.4
      - 23.8
      - 36.5
    * - t_s (ns)
-     - 5.90
-     - 20.17
-     - 2.10
-     - 10.97
-     - 3.28
+     - 5.96
+     - 20.28
+     - 2.13
+     - 11.03
+     - 3.35
    * - I_leak (pA)
      - 15.6
      - 0.676
@@ -665,29 +665,29 @@ b33c5cb.
      - 1.25
      - 483
    * - residual rms (mV)
-     - 5.40
+     - 5.08
      - 0.12
-     - 14.19
-     - 4.46
-     - 8.94
+     - 13.39
+     - 4.11
+     - 8.39
    * - noise, estimate (mV)
-     - 0.54
+     - 0.53
      - 0.30
-     - 0.95
-     - 0.38
-     - 0.85
+     - 0.94
+     - 0.37
+     - 0.84
    * - D1, model (mV)
-     - -203.9
-     - -210.1
-     - -198.1
-     - -185.0
-     - -240.7
-   * - D1, read path (mV)
+     - -206.2
+     - -211.9
      - -204.4
-     - -212.2
-     - -185.4
-     - -189.0
-     - -228.5
+     - -186.2
+     - -247.5
+   * - D1, read path (mV)
+     - -207.8
+     - -215.2
+     - -188.7
+     - -190.4
+     - -233.6
    * - D0, model (mV)
      - 61.2
      - 61.8
@@ -695,45 +695,46 @@ b33c5cb.
      - 61.2
      - 60.7
    * - D0, read path (mV)
-     - 61.6
-     - 62.4
-     - 57.6
-     - 62.4
-     - 56.1
+     - 61.7
+     - 62.7
+     - 57.2
+     - 62.6
+     - 55.9
    * - error (%)
-     - 0.7
-     - 1.0
-     - 6.9
-     - 2.1
-     - 8.2
+     - 0.8
+     - 1.6
+     - 8.3
+     - 2.3
+     - 8.6
    * - D1 of a 4.75 sigma weak cell (mV)
-     - -104.9
-     - -64.7
-     - -130.9
-     - -70.5
-     - -155.1
+     - -106.4
+     - -65.6
+     - -135.6
+     - -71.1
+     - -160.1
    * - failing-bit probability
-     - 9.7e-30
-     - 5.3e-314
-     - 1.9e-05
-     - 3.5e-23
-     - 7e-12
+     - 2.3e-33
+     - 0
+     - 6.2e-06
+     - 1.1e-24
+     - 3e-13
 
-The model meets the specification's 15% at every corner, with 8.2% at fs
+The model meets the specification's 15% at every corner, with 8.6% at fs
 the closest. With the 4 um word ground, RWLM of a 1111 word sits 19 to
-44 mV up in the read path, and the model's solved word ground lies 2 to
-9 mV above that. The discharge differential agrees within 1% at tt and ss,
-2.1% at sf, 5.3% at fs and 6.9% at ff. The holding bitline, set by the
-release kick alone, agrees within 1.9% except at fs, where its 8.2% sets
-that corner's error.
+43 mV up in the read path, and the model's solved word ground lies 3 to
+9 mV above that. The discharge differential agrees within 1.5% at tt and
+ss, 2.2% at sf, 6.0% at fs and 8.3% at ff, where it sets that corner's
+error. The holding bitline, set by the release kick alone, agrees within
+2.6% except at fs, where its 8.6% sets that corner's error.
 
 The failing-bit probability at ss, the specification's stretch row, is far
-below 1e-6. It is highest at ff, 1.9e-5, where the residual offset of the
-model's own four calibrated latches is 14.2 mV rms, because the trim step
-there exceeds twice 5 mV (Section 8). At ss the four latches of that run
-all ended 0.125 mV from their trip points, inside the zone where a read
-makes no decision before SAE falls (about 2.5 mV either side), so the
-0.12 mV rms there understates the spread that the trim bench shows.
+below 1e-6 and prints as 0. It is highest at ff, 6.2e-6, where the
+residual offset of the model's own four calibrated latches is 13.4 mV
+rms, because the trim step there exceeds twice 5 mV (Section 8). At ss the
+four latches of that run all ended 0.125 mV from their trip points, inside
+the zone where a read makes no decision before SAE falls (about 2.5 mV
+either side), so the 0.12 mV rms there understates the spread that the
+trim bench shows.
 
 8. What is not met
 ==================
@@ -760,7 +761,7 @@ their reasons.
        within about 2.5 mV of the trip point makes no decision before SAE
        falls and the search takes the last Q.
    * - offset_calibrated_fast (own)
-     - 26.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
+     - 25.4 mV at ff, 0.75 V: half the trim step at ff exceeds 5 mV with a
        4-bit trim that must span 40 mV at ss.
 
 Q is undefined from power-up until the first read. The controller's timing

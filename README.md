@@ -38,38 +38,38 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells on the schematic row driver. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit b33c5cb, with an empty HOME. It exited 0 after 5,347 s of wall time and 566.6 CPU minutes (33,856 s user and 143 s system, 8 cores, with two further simulations of this project on the machine for its first 16 minutes); its spec group took 4,321 s and its faults group 876 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.57 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The trim, trimspan and access figures equal those of the `signoff sim` runs on commit 510f2b9 named in the design notes, since the netlists and seeds are the same. The commits after b33c5cb change only the documents, the plots and a pending row for a crossing, which signoff does not read. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 36c2765, with an empty HOME. It exited 0 after 4,458 s of wall time and 456.8 CPU minutes (27,299 s user and 107 s system, 8 cores, with two halfselect runs of a helper on the machine for about its first 8 minutes); its spec group took 3,438 s and its faults group 855 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench, 270 failures), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.58 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The writenode figures equal those of the `signoff sim` run on a scratch copy named in the design notes (Section 1.3), since the netlists and seeds are the same. The commits after 36c2765 change only the documents and the pending list. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
-| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 764.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (commit 6b238aa) | yes | CI: function, tt, 0.55 V; outside CI: function, ss; whole macro, extracted array |
+| function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 762.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (scratch copy with the row driver of commit 7b23cd9 and the latch before commit 36c2765, design notes Section 1.3) | yes | CI: function, tt, 0.55 V; outside CI: function, ss; whole macro, extracted array |
 | pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
 | pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
-| read_access | at most 50 ns | 36.99 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
-| half_select | at most 10 mV | 7.99 mV worst (fs, 0.75 V), 0.85 to 7.99 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V; extracted array |
-| offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.625 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array; schematic latch and mux |
-| offset_raw (stretch) | reported | sigma 5.47 mV | no limit | CI: trim, ss, 0.55 V, 40 samples; schematic latch and mux, bitlines cut from the extracted array |
-| trim_span | at least 40 mV | 46.5 mV worst (ss, 0.55 V), 46.5 to 243.25 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V; schematic latch and mux, no array |
+| read_access | at most 50 ns | 37.39 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
+| half_select | at most 10 mV | 4.36 mV worst (tt, 0.75 V), 0.84 to 4.36 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V; extracted array |
+| offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.25 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array; schematic latch and mux |
+| offset_raw (stretch) | reported | sigma 5.49 mV | no limit | CI: trim, ss, 0.55 V, 40 samples; schematic latch and mux, bitlines cut from the extracted array |
+| trim_span | at least 40 mV | 45.125 mV worst (ss, 0.55 V), 45.125 to 238.75 mV over ten points | yes | CI: trimspan, every corner, 0.55 and 0.75 V; schematic latch and mux, no array |
 | hold_margin | at least 70 mV | 170.9 mV (fs), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
 | write_margin | at least 40 mV | 72.5 mV (sf), worst corner | yes | CI: cell, every corner, 0.55 V, 200 samples, mean minus 3 sigma, extracted cell |
-| standby_leakage | at most 400 nA | 222.49 nA | yes | CI: standby, ff, 0.75 V, 85 C; extracted array |
-| active_current | at most 50 uA | 10.58 uA | yes | CI: active, tt, 0.6 V, 27 C; whole macro, extracted array |
-| model_agreement | at most 15% | 8.2% worst (fs, 0.55 V); 0.7% tt, 1.0% ss, 6.9% ff, 2.1% sf | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
-| fail_probability (stretch) | below 1e-6 | 5.3e-314 at ss (1.9e-5 at ff, outside the row) | yes | CI: model, ss, 0.55 V; model |
+| standby_leakage | at most 400 nA | 222.55 nA | yes | CI: standby, ff, 0.75 V, 85 C; extracted array |
+| active_current | at most 50 uA | 10.65 uA | yes | CI: active, tt, 0.6 V, 27 C; whole macro, extracted array |
+| model_agreement | at most 15% | 8.6% worst (fs, 0.55 V); 0.8% tt, 1.6% ss, 8.3% ff, 2.3% sf | yes | CI: model, every corner, 0.55 V; model against the extracted read path |
+| fail_probability (stretch) | below 1e-6 | 0 at ss, printed as 0 (6.2e-6 at ff, outside the row) | yes | CI: model, ss, 0.55 V; model |
 | cell_hold_current (own, reported) | none | 2.9 pA (ss) to 385 pA (ff, 85 C) per cell | no limit | CI: model, every corner, 0.55 V; extracted cell, median of 100 |
 | area (stretch) | reported | 8,924 um2 (cell box 37.6 um2, 6.01 um tall) | no limit | CI: sirten_array configuration, drawn array |
 | logic_bench | 0 failures | 0 over 90 searches, with latch offsets of k LSB plus and minus 0.1 LSB in both directions and latches that answer differently on two equal comparisons | yes | CI: logic (Icarus) |
 | logic_reset | 0 unknown outputs | 0 | yes | CI: logic (Icarus) |
 | flow_slack | at least 0 ns | 0.1295 ns (hold at the fast library corner); setup 48.68 ns slow and 49.35 ns fast, hold 0.3748 ns slow, with 5% derates, at the stock libraries' 1.08 V and 1.32 V | yes | CI: flow, routed controller |
 | flow_violations | 0 | 0 | yes | CI: flow, detailed router's DRC report and log |
-| half_select_tt_high (own) | at most 10 mV | 4.34 mV | yes | CI: halfselect, tt, 0.75 V; the planted fault rwlm_ignores_word aims at this row; extracted array |
+| half_select_tt_high (own) | at most 10 mV | 4.36 mV | yes | CI: halfselect, tt, 0.75 V; the planted fault rwlm_ignores_word aims at this row; extracted array |
 | trim_wiring (own) | 0 | 0 pairs out of order, codes 9, 6, 8, 7 | yes | CI: offsets, tt, 0.55 V; whole macro with planted offsets, extracted array |
-| function_cost (own) | at most 1000 | 764.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V; whole macro, extracted array |
-| offset_calibrated_fast (own) | at most 5 mV | 26.375 mV (ff, sample 1); ff 26.4, 7.4 and 5.9 mV, fs 4.4, 0.4 and 1.9 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each; schematic latch and mux, bitlines cut from the extracted array |
-| read_signal_ones (own) | at least 20 mV | 188.95 mV (sf); 212.22 mV at ss | yes | CI: access, ss and sf, 0.55 V, extracted array |
-| write_node_disturb (own) | at most 70 mV | 33.92 mV (ff), 27.97 mV (fs), mean plus 3 sigma; worst samples 35.02 and 29.73 mV | yes | signoff sim of writenode on a scratch copy of the working tree with the always-on WWL devices, ff and fs, 0.75 V, 85 C, 200 samples, extracted cells and the row driver |
-| write_node_state (own) | every sample keeps its state | 400 of 400 | yes | the same run |
+| function_cost (own) | at most 1000 | 762.4 Newton iterations per cycle | yes | CI: function, tt, 0.55 V; whole macro, extracted array |
+| offset_calibrated_fast (own) | at most 5 mV | 25.375 mV (ff, sample 1); ff 25.4, 7.1 and 5.1 mV, fs 4.1, 0.4 and 2.1 mV; the trim step at ff is larger than twice 5 mV | no | CI: trim, ff and fs, 3 samples each; schematic latch and mux, bitlines cut from the extracted array |
+| read_signal_ones (own) | at least 20 mV | 190.40 mV (sf); 215.22 mV at ss | yes | CI: access, ss and sf, 0.55 V, extracted array |
+| write_node_disturb (own) | at most 70 mV | 33.92 mV (ff), 27.97 mV (fs), mean plus 3 sigma; worst samples 35.02 and 29.73 mV | yes | CI: writenode, ff and fs, 0.75 V, 85 C, 200 samples, extracted cells and the schematic row driver |
+| write_node_state (own) | every sample keeps its state | 400 of 400 | yes | CI: writenode, as above |
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
