@@ -611,7 +611,10 @@ its fix. Figures name the run that showed them.
     in the same kind of runs. The margin still rests on a race between the
     reset and the word change. On a one-latch scratch bench that matched
     the full deck within 1 mV, 75 ps more SAE delay raised the figure with
-    the wider reset from 5.23 to 10.76 mV.
+    the wider reset from 5.23 to 10.76 mV. The crossings were then rerun on
+    the final netlists, and all 28 runs met their rows (``scripts/crossings.py``
+    with 8 jobs on commit 351bc04, whose netlists are those of commit
+    36c2765).
 
     A helper's first cut also tied each out plate to its own output
     through one PMOS on the group's select, which takes every gate off SAE.

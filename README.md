@@ -73,7 +73,7 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 36c2765, wi
 | read_current (own, drawn cell) | at least 0.5 uA | 1.118 uA at ss | yes | CI: sirten_bitcell configuration, extracted cell |
 | rbl_capacitance (own, drawn array) | at most 30 fF | 27.87 fF at ss | yes | CI: sirten_array configuration, extracted array |
 
-Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner), with `make crossings` on commit 510f2b9 (`doc/crossings.rst`). 27 of the 28 runs met their rows. half_select missed at ff, 0.75 V, 85 C with the worst-case RC corner (14.32 mV). The latch's drain reset devices were then widened (design notes Section 4.25), and on that netlist the crossing gave 4.92 mV and the trim span at ss with the best-case RC corner 41.1 mV (`signoff sim` on a scratch copy of the working tree). The other 26 crossing runs were not repeated after that change or the row driver change of Section 1.3.
+Each block's shortest bench was also run at seven corner crossings (slow and hot, fast at 0.55 V, slow at 0.75 V and cold, fs cold, sf hot, and the resistor and capacitor corners against the opposite MOS corner), with `scripts/crossings.py` (the runner behind `make crossings`, with 8 jobs) on commit 351bc04, whose netlists are those of 36c2765; its local changes were documents (`doc/crossings.rst`). All 28 runs met their rows. half_select at ff, 0.75 V, 85 C with the worst-case RC corner, which had missed at 14.32 mV on commit 510f2b9, gave 4.92 mV after the latch's drain reset devices were widened (design notes Section 4.25). The trim span at ss with the best-case RC corner is 41.1 mV.
 
 The whole macro reads with 0 bit errors in the function run at tt and at ss, 0.55 V (`signoff sim` of function at each, commit 6b238aa), since the low phase was sped up so that the first write after reads reaches its cells at ss (design notes, Section 5.26). A pattern run costs about 760 to 850 Newton iterations per cycle with the deck's own settings, so CI still stops it; three cheaper solver settings stopped whole runs (Section 5.24). The calibrated offset still misses at ss (7.875 mV, 3 of 40 samples above 5 mV). Each miss is a search that ended one code from the nearest, because at ss a read within about 2.5 mV of the trip point makes no decision while SAE is high (Sections 4.22 and 4.24). Isolating the latch inputs at SAE and holding the precharge while SAE is high were tried and taken back (Sections 4.19 and 4.20). At ff the trim step is too large for a 5 mV residual; fs met it in all three samples. The floating write nodes of a write disturb a cell of the other row by 74.0 mV at ff and 81.5 mV at fs, 0.75 V (mean plus 3 sigma), past hold_margin's 70 mV, while every sample keeps its state; the mend is a change of the drawn cell and was not made (Section 1.3).
 
