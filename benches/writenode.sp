@@ -63,7 +63,7 @@ rrbl   rbl_s   rbl     2k
 
 .control
 set num_threads=1
-save v(vdd) v(wwl) v(xc.q) v(xc.qb) v(xm.q) v(xm.qb)
+save v(vdd) v(xc.q) v(xc.qb) v(xm.q) v(xm.qb)
 tran 10p 100n 0 50p
 
 * largest excursion of either storage node

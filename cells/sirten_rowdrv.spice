@@ -18,7 +18,7 @@
 * A long channel carries a fraction of a short one's current at ff, 85 C
 * and about as much at ss, 0 C, so the edges slow most where they were
 * fastest, and the predecode lines keep their load.
-XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ two-high stack, 32 row pass gates
+XPW1 pw   P0WB VDD  VDD  sg13_lv_pmos w=6u    l=0.13u   $ 32 row pass gates through XPWL
 XPW2 pwl  P1SB pw   VDD  sg13_lv_pmos w=6u    l=0.13u
 XPWL WWL  VSS  pwl  VDD  sg13_lv_pmos w=6u    l=0.5u    $ rise 1.4 ns at ff, 13.6 ns at ss (0.4 and 9.0 ns without)
 XNWL WWL  VDD  nwl  VSS  sg13_lv_nmos w=1.2u  l=1.0u    $ fall 2.9 ns at ff, 7.1 ns at ss (0.7 and 3.1 ns without)
