@@ -122,8 +122,8 @@ delay that copies the read stack. The latch compares SAIN with SREF, and
 its SR latch drives Q. For a write, WWL of the row and WCOL of the word
 rise together while the write drivers hold the bit's two write bitlines.
 At the falling edge the word lines and drivers return first, and only then
-do the input latches reopen, so an input may change at any time while CLK
-is high.
+do the input latches reopen, so an input may change from 5 ns after the
+rising edge until the falling edge.
 
 The pin timing is given in the following table, at the specification's
 slow corner (ss, 0.55 V, 0 C).
@@ -139,17 +139,21 @@ slow corner (ss, 0.55 V, 0 C).
      - 100 ns
      - 50% duty
    * - input setup to CLK rising
-     - 5 ns
-     - address, word select, data and strobes
+     - 50 ns
+     - address, word select, data and strobes; inputs change at the
+       falling edge before, as in the function and pattern benches
    * - input hold after CLK rising
-     - 2 ns
-     - inputs may then change until the next rising edge
+     - 5 ns
+     - inputs may then change until the falling edge
    * - read access, RWLM fall to valid Q
      - 37.39 ns
      - ``access`` bench, extracted array (Section 4)
    * - calibration, reset release to CAL_DONE
      - 11 cycles
      - limit 64 cycles
+
+At ss, inputs valid only from 5 ns before to 2 ns after the rising edge are
+not captured.
 
 4. Electrical characteristics
 =============================
@@ -402,7 +406,9 @@ used, because at the fast corners the code settles only a fraction of a
 nanosecond before SAE. While CAL is high, each latch's inputs sit on VREF
 through a copy of the reference path, and a half-LSB unit on one side
 centres the search, so that a sign-only search ends within half an LSB of
-zero. CAL_DONE rises 11 cycles after reset release.
+zero. CAL_DONE rises 11 cycles after reset release. The trims are found at
+the supply and temperature of the last reset. After VDD has moved, assert
+RST_N again before reading.
 
 The trim transfer of one latch at ss, 0.55 V is plotted below (``trimspan``
 bench, schematic latch and mux, trip points at codes 0, 7, 8 and 15). The

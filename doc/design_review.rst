@@ -404,6 +404,12 @@ reading the plan; the others came from simulation of the first cut.
        ss and at ss with the best-case RC corner, on a scratch copy;
        half_select at the ten points in CI; the crossings rerun on the
        final netlists, where all 28 runs met their rows.
+   * - R11
+     - The datasheet's 5 ns setup, 2 ns hold window is not captured at
+       ss; it omitted that trims hold only at the reset's supply.
+     - low
+     - Setup 50 ns, hold 5 ns; reset after VDD moves.
+     - None; documents only.
 
 3. Cases found with the model, the flow and the logic bench
 ===========================================================
