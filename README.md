@@ -45,7 +45,7 @@ Figures marked CI come from a clean-clone run of `.ci/run` on commit 36c2765, wi
 | function_tt | 0 bit errors | 0 of 32 bits, calibration in 11 cycles, 762.4 Newton iterations per cycle; outside CI also 0 of 32 bits at ss, 0.55 V (scratch copy with the row driver of commit 7b23cd9 and the latch before commit 36c2765, design notes Section 1.3) | yes | CI: function, tt, 0.55 V; outside CI: function, ss; whole macro, extracted array |
 | pattern | 0 bit errors | no figure in CI (every run stopped at 3 minutes); outside CI with the deck's own settings 0 of 260 bits at tt, 0.55 V (842.6 iterations per cycle, before the low-phase fix) and at ss, 0.55 V (758.0 per cycle, 70 minutes, commit 6b238aa); and at ff, 0.75 V (849.0 per cycle, 77 minutes, commit 6b238aa); no run at sf, fs or the other supplies | no | CI: pattern, every corner, 0.55 and 0.75 V; outside CI: `signoff sim` of pattern, design notes, Sections 5.24 and 5.25 |
 | cal_cycles | at most 64 | no figure in CI; 11 cycles in the whole pattern runs at tt and ss, 0.55 V, and in the function runs at tt and ss (outside CI) | no | CI: pattern (stopped); outside CI: pattern and function |
-| pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern, every corner, 0.5 V (stopped) |
+| pattern_0v50 (stretch) | 0 bit errors | no figure | no | CI: pattern_low, every corner, 0.5 V (stopped) |
 | read_access | at most 50 ns | 37.39 ns | yes | CI: access, ss, 0.55 V, 0 C, extracted array |
 | half_select | at most 10 mV | 4.36 mV worst (tt, 0.75 V), 0.84 to 4.36 mV over ten points | yes | CI: halfselect, every corner, 0.55 and 0.75 V; extracted array |
 | offset_calibrated | at most 5 mV | 7.875 mV, 3 of 40 samples above 5 mV, median 0.25 mV | no | CI: trim, ss, 0.55 V, 40 samples, bitlines cut from the extracted array; schematic latch and mux |
