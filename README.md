@@ -38,7 +38,7 @@ SIRTEN is a 256-bit near-threshold SRAM macro on IHP SG13G2 (sg13_lv MOS only) f
 
 The table gives every row of the specification, and the project's own rows, with the run that made each figure. Every core and macro bench (access, halfselect, standby, active, offsets, function and pattern) simulates the whole drawn array extracted by Magic (capacitance only), with the periphery, the read mux and the latches as schematics. The cell bench simulates the extracted cell. The trim bench holds one latch and one read mux as schematics with the four read bitlines of that mux cut from the extracted array (`scripts/cut_bitline.py`), and the trimspan bench holds the latch and mux with no array. The writenode bench simulates two extracted cells on the schematic row driver. signoff prints such rows as "on the schematic", because part of each netlist stays schematic. The model bench fits the read-margin model (`model/`) at each corner from block runs of the extracted cell and array and the schematic periphery, and compares it with the extracted read path; its figures come from the model, and its comparison is against the extracted array. A figure that misses its limit stays in `signoff/pending` with its reason. The datasheet is `doc/datasheet.rst`.
 
-Figures marked CI come from a clean-clone run of `.ci/run` on commit 36c2765, with an empty HOME. It exited 0 after 4,458 s of wall time and 456.8 CPU minutes (27,299 s user and 107 s system, 8 cores, with two halfselect runs of a helper on the machine for about its first 8 minutes); its spec group took 3,438 s and its faults group 855 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench, 270 failures), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.58 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The writenode figures equal those of the `signoff sim` run on a scratch copy named in the design notes (Section 1.3), since the netlists and seeds are the same. The commits after 36c2765 change only the documents and the pending list. Figures marked outside CI come from `signoff sim` runs named in the design notes.
+Figures marked CI come from a clean-clone run of `.ci/run` on commit 36c2765, with an empty HOME. It exited 0 after 4,458 s of wall time and 456.8 CPU minutes (27,299 s user and 107 s system, 8 cores, with two halfselect runs of a helper on the machine for about its first 8 minutes); its spec group took 3,438 s and its faults group 855 s. The models configuration ended in SIGNOFF OPEN, every row that failed being on the pending list, and its faults group caught all four planted faults: `cal_done_stuck` (logic_bench, 270 failures), `word_ground_narrow` (read_access, no read at ss), `crossed_trim_wires` (trim_wiring, 2 pairs out of order) and `rwlm_ignores_word` (half_select_tt_high, 41.58 mV). Both drawn-block configurations ended in SIGNOFF PASS, with the layout fault caught. The writenode figures equal those of the `signoff sim` run on a scratch copy named in the design notes (Section 1.3), since the netlists and seeds are the same. The commits after 36c2765 change the documents and the pending list, and the configuration once: commit 778ed1b copies the lock, whose 0.5 V pattern row takes its figure from a bench of its own, and adds that bench, pattern_low, the pattern deck stopped at 3 minutes as before. A clean-clone run of `.ci/run` on commit 778ed1b, with an empty HOME and no other run of this session on the machine, exited 0 after 2,807 s of wall time and 271.9 CPU minutes (16,226 s user and 87 s system); its spec group took 2,072 s and its faults group 627 s, it caught the same four faults, and its report gave the same worst figure as this table for every row with a limit, with the same four rows open. Figures marked outside CI come from `signoff sim` runs named in the design notes.
 
 | Row | Limit | Figure | Met | Run (bench, corner, supply, samples) |
 |---|---|---|---|---|
